@@ -1,0 +1,51 @@
+# Jewelo: build, benches and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+COSIM := $(BUILD)/cosim/jewelo_cosim.vvp
+RTL := rtl/jewelo_divider.sv rtl/jewelo_lock.sv rtl/jewelo_logic.sv
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+export TMPDIR := /tmp
+
+.PHONY: all cosim typ cal test logic-test signoff pending ci clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) benches/cosim/jewelo_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s jewelo_cosim -o $@ $^
+
+# whole potentiostat at typical, +5 nA
+typ: $(COSIM)
+	$(SIGNOFF) sim signoff/jewelo.toml loop --corner typ --at iload=5n --samples 0 --out $(BUILD)/typ \
+	  | tee $(BUILD)/typ.log
+	@grep -o -E '(we_re_mv|re_start_mv|re_end_mv|p_count|n_count|err_pct)=[^,]*' $(BUILD)/typ.log
+
+# reset release and calibration on cal_cap
+cal: $(COSIM)
+	$(SIGNOFF) sim signoff/jewelo.toml startup --corner typ --out $(BUILD)/cal | tee $(BUILD)/cal.log
+	@grep -o -E '(lock_cycles|p0|n0|kf)=[^,]*' $(BUILD)/cal.log
+
+test: logic-test
+	$(PYTHON) -m pytest -q tests
+
+logic-test:
+	bash tests/logic/run.sh
+
+signoff: $(COSIM)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+ci: test signoff pending
+
+clean:
+	rm -rf $(BUILD)

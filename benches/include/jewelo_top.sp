@@ -1,0 +1,42 @@
+* Jewelo on the Randles cell with its logic; the including deck supplies vdda, vddh and rst_a
+
+* levels above the leaf blocks, and the kit inverters
+.include ../../cells/core.sp
+.include ../../cells/potentiostat.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* set point, bias reference and clock, each through a source impedance
+vref vref_s 0 0.2
+rref vref_s vref 10k
+cref vref 0 10p
+ibias 0 ibias 5n
+rbias ibias 0 200G
+cbias ibias 0 2p
+vclk clk_s 0 pulse(0 {vdd} {period/2} 100n 100n {period/2-100n} {period})
+rclk clk_s clk 10k
+
+* Randles cell: WE held at 0.4 V, double layer at equilibrium (RE 0.2 V). The faradaic
+* source turns on when the loop connects the cell, since the reaction needs the potential.
+vwe we 0 0.4
+rsol ce sol 2k
+rref_el sol re 10k
+cdl sol we 4n
+bfar we sol i={iload}*min(max((0.7*v(vddh)-v(xpot.cal))/(0.4*v(vddh)),0),1)
+.ic v(sol)=0.2 v(re)=0.2
+
+xpot vdda vddh 0 vref ibias clk re ce cal_l clk_h dn_h dp_h potentiostat
+
+* logic through d_cosim, at VDDH levels
+ain_logic [clk_h rst_a dn_h dp_h] [clk_h_d rst_n_d dn_h_d dp_h_d] logic_in
+alogic [clk_h_d rst_n_d dn_h_d dp_h_d] [cal_d valid_d cal_busy_d fault_d window_d] jewelo_logic
+aout_logic [cal_d valid_d cal_busy_d fault_d window_d] [cal_l valid_a busy_a fault_a win_a] logic_out
+.model jewelo_logic d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/cosim/jewelo_cosim.vvp" "+cal_sel=1" "+win_cycles=256"]
+* One threshold: a band between in_low and in_high passes an edge through x, which
+* Verilog sees as two rising edges.
+.model logic_in adc_bridge(in_low={vddh/2} in_high={vddh/2})
+.model logic_out dac_bridge(out_low=0 out_high={vddh} out_undef={vddh/2} t_rise=20n t_fall=20n)
+cvalid valid_a 0 10f
+cbusy busy_a 0 10f
+cfault fault_a 0 10f
+cwin win_a 0 10f
