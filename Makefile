@@ -15,7 +15,7 @@ all: cosim
 
 cosim: $(COSIM)
 
-$(COSIM): $(RTL) benches/cosim/jewelo_cosim.sv
+$(COSIM): benches/cosim/jewelo_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s jewelo_cosim -o $@ $^
 

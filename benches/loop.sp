@@ -1,11 +1,4 @@
 Jewelo loop: whole potentiostat with its logic on the Randles cell
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../cells/input_stage.sp
-.include ../cells/sources.sp
-.include ../cells/cal_switches.sp
-.include ../cells/cal_cap.sp
-.include ../cells/decision_ff.sp
-.include ../cells/level_shifter.sp
 .param vdd=0.5 vddh=1.2 iload=5n
 .param period=40u
 
@@ -22,8 +15,11 @@ vrst rst_a 0 pwl(0 0 {4*period+period/4} 0 {4*period+period/4+100n} {vddh})
 vil iload_v 0 {iload}
 
 .control
-save v(re) v(ce) i(vdda) i(vddh) v(win_a) v(valid_a) v(xpot.cal) v(clk_h) v(dn_h) v(dp_h) v(iload_v)
-tran 0.2u 24.5m
+save v(re) v(ce) v(vdda) v(vddh) i(vdda) i(vddh) v(win_a) v(valid_a) v(xpot.cal) v(clk_h) v(dn_h) v(dp_h) v(iload_v)
+tran 1u 24.5m
+rusage time
+let sim_periods = 24.5m/40u
+print sim_periods
 meas tran iload_set find v(iload_v) at=1u
 let iload_na = iload_set*1e9
 print iload_na

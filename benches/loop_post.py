@@ -7,8 +7,9 @@ import sys
 
 SPAN_NA = 15.0
 UNIT_NA = 20.0
-NAMES = ("iload_na", "win_cycles", "p0", "n0", "kf", "p_count", "n_count", "nf", "fault")
+NAMES = ("iload_na", "win_cycles", "sim_periods", "p0", "n0", "kf", "p_count", "n_count", "nf", "fault")
 LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+CPU = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 
 
 class LogError(Exception):
@@ -31,7 +32,13 @@ def read_figures(text):
         if name in values and values[name] != value:
             raise LogError(f"{name} printed twice with different values")
         values[name] = value
-    missing = [name for name in NAMES if name not in values]
+    times = CPU.findall(text)
+    if len(times) == 1:
+        try:
+            values["analysis_s"] = float(times[0])
+        except ValueError:
+            raise LogError(f"garbled analysis time: {times[0]!r}")
+    missing = [name for name in NAMES + ("analysis_s",) if name not in values]
     if missing:
         raise LogError("missing: " + ", ".join(missing))
     return values
@@ -56,6 +63,7 @@ def errors(values):
         "estimate_na": estimate_na,
         "err_pct": 100.0 * (estimate_na - load_na) / SPAN_NA,
         "raw_err_pct": 100.0 * (raw_na - load_na) / SPAN_NA,
+        "core_s_per_period": values["analysis_s"] / values["sim_periods"],
     }
 
 

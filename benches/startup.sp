@@ -1,11 +1,4 @@
 Jewelo start-up: supplies ramp from 0, reset release, calibration on cal_cap
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../cells/input_stage.sp
-.include ../cells/sources.sp
-.include ../cells/cal_switches.sp
-.include ../cells/cal_cap.sp
-.include ../cells/decision_ff.sp
-.include ../cells/level_shifter.sp
 .param vdd=0.5 vddh=1.2 iload=0
 .param period=40u
 * ramp time and reset release; a late run sets release ahead of the ramp's end
@@ -21,7 +14,7 @@ vrel t_rel_v 0 {t_release}
 
 .control
 save v(xpot.dn) v(xpot.xcore.ccal) v(xpot.cal) v(vdda) v(t_rel_v) v(win_a)
-tran 0.2u 12.5m
+tran 1u 12.5m
 meas tran t_rel find v(t_rel_v) at=1u
 meas tran half_vdda find v(vdda) at=12m
 let half = half_vdda/2

@@ -4,8 +4,6 @@
 // A quotient that would not fit in 16 bits, a zero divisor included, is caught
 // before the first step and returned as 0xFFFF with overflow set.
 
-`timescale 1ns / 1ps
-
 module jewelo_divider (
     input  logic        clk,
     input  logic        rst_n,

@@ -4,8 +4,6 @@
 // timeout with decision number `limit` if lock has not come by then. Both
 // pulses are combinational, so the caller changes state on that same edge.
 
-`timescale 1ns / 1ps
-
 module jewelo_lock (
     input  logic        clk,
     input  logic        rst_n,

@@ -8,8 +8,6 @@
 // p0 or n0, or a loop that never locks, sets fault and holds KF at 0xFFFF,
 // while zero counts in a window are ordinary results.
 
-`timescale 1ns / 1ps
-
 module jewelo_logic (
     input  logic        clk_h,
     input  logic        rst_n,

@@ -11,6 +11,8 @@ import loop_post  # noqa: E402
 GOOD = """\
 iload_na = 5
 win_cycles = 256
+sim_periods = 612.5
+Total analysis time (seconds) = 306.25
 p0 = 120
 n0 = 128
 kf = 1.062500
@@ -26,6 +28,13 @@ def test_known_window():
     assert result["estimate_na"] == pytest.approx(41 * 20 / 256)
     assert result["err_pct"] == pytest.approx(100 * (41 * 20 / 256 - 5) / 15)
     assert result["raw_err_pct"] == pytest.approx(100 * (32 * 20 / 256 - 5) / 15)
+    assert result["core_s_per_period"] == pytest.approx(0.5)
+
+
+def test_missing_analysis_time_fails():
+    text = GOOD.replace("Total analysis time (seconds) = 306.25\n", "")
+    with pytest.raises(loop_post.LogError):
+        loop_post.read_figures(text)
 
 
 def test_sign_of_load():
