@@ -1,13 +1,13 @@
 Jewelo loop: whole potentiostat with its logic on the Randles cell
 .param vdd=0.5 vddh=1.2 iload=5n
-.param period=40u
+.param period=40u phase=0.3137u
 
 * supplies
 vdda vdda 0 {vdd}
 vddh vddh 0 {vddh}
 
 * reset, released after four periods
-vrst rst_a 0 pwl(0 0 {4*period+period/4} 0 {4*period+period/4+100n} {vddh})
+vrst rst_a 0 pwl(0 0 {4*period+period/4+phase} 0 {4*period+period/4+phase+100n} {vddh})
 
 .include include/jewelo_top.sp
 

@@ -12,7 +12,9 @@ cref vref 0 10p
 ibias 0 ibias 5n
 rbias ibias 0 200G
 cbias ibias 0 2p
-vclk clk_s 0 pulse(0 {vdd} {period/2} 100n 100n {period/2-100n} {period})
+* The clock and reset edges sit off the logic's 1 us time grid: a clock edge that fell on
+* a grid point gave ngspice two breakpoints a few attoseconds apart (timestep too small).
+vclk clk_s 0 pulse(0 {vdd} {period/2+phase} 100n 100n {period/2-100n} {period})
 rclk clk_s clk 10k
 
 * Randles cell: WE held at 0.4 V, double layer at equilibrium (RE 0.2 V). The faradaic
