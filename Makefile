@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim typ cal test logic-test signoff pending ci clean
+.PHONY: all cosim typ cal startup-late test logic-test signoff pending ci clean
 
 all: cosim
 
@@ -29,6 +29,11 @@ typ: $(COSIM)
 cal: $(COSIM)
 	$(SIGNOFF) sim signoff/jewelo.toml startup --corner typ --out $(BUILD)/cal | tee $(BUILD)/cal.log
 	@grep -o -E '(lock_cycles|p0|n0|kf)=[^,]*' $(BUILD)/cal.log
+
+# recorded run: reset released before a 5 ms VDDA ramp at the slow corner
+startup-late: $(COSIM)
+	$(SIGNOFF) sim signoff/jewelo.toml startup --corner slow --at t_ramp=5m --at t_release=170.3137u \
+	  --at tstop=18m --out $(BUILD)/startup-late | tee $(BUILD)/startup-late.log
 
 test: logic-test
 	$(PYTHON) -m pytest -q tests

@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - With RST_N released before a slow VDDA ramp, a fixed 16-period wait ran out with cal_cap five steps below VREF, Kf read 3.9% high and the zero-load residual was 390 pA.
      - medium
      - Calibration starts only after the lock rule holds on cal_cap, and FAULT is set if it does not within 64 periods.
-     - Row ``startup`` and a recorded start-up run with VDDA ramped after reset release (see the datasheet).
+     - Row ``startup``. The recorded run with VDDA ramped over 5 ms after reset release at the slow corner is ``make startup-late``; its result is in the README.
    * - D5
      - RE sits anywhere in a band two unit steps wide, and a fixed calibration length leaves p0 off by up to a count, so the estimate at +10 nA summed to 790 pA against 750 pA.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - With drift, runs reached 850 to 1,570 periods and about 111 core-minutes, and a circuit fault aimed at a 12-point row added 57 more.
      - medium
      - Runs are about 600 periods, one period must cost at most 0.3 core-seconds, and circuit faults aim at single-point rows.
-     - The cost of one period is measured on the first loop run and recorded in the README. CI prints its own time.
+     - The loop testbench prints ``core_s_per_period`` on every run and the README records it. CI prints its own time.
    * - D8
      - Only the four leaf blocks are drawn and checked. A drawn core that swaps outp and outn between the input stage and its pins gives positive feedback, yet every leaf passes DRC, LVS and its own row, and the loop testbench still uses the hand-written core.
      - high

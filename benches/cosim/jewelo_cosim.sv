@@ -1,7 +1,5 @@
 // ngspice d_cosim wrapper around jewelo_logic, with the figures the loop bench reads.
-// A whole microsecond is the time unit and precision on purpose: ngspice can step back
-// a little after VVP has run ahead, and a backstep under one tick is ignored quietly.
-`timescale 1us / 1us
+`timescale 1ns / 1ps
 
 module jewelo_cosim (
     input  logic clk_h,

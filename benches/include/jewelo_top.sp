@@ -12,8 +12,7 @@ cref vref 0 10p
 ibias 0 ibias 5n
 rbias ibias 0 200G
 cbias ibias 0 2p
-* The clock and reset edges sit off the logic's 1 us time grid: a clock edge that fell on
-* a grid point gave ngspice two breakpoints a few attoseconds apart (timestep too small).
+* clock edges offset by {phase} from whole microseconds
 vclk clk_s 0 pulse(0 {vdd} {period/2+phase} 100n 100n {period/2-100n} {period})
 rclk clk_s clk 10k
 
@@ -32,7 +31,11 @@ xpot vdda vddh 0 vref ibias clk re ce cal_l clk_h dn_h dp_h potentiostat
 ain_logic [clk_h rst_a dn_h dp_h] [clk_h_d rst_n_d dn_h_d dp_h_d] logic_in
 alogic [clk_h_d rst_n_d dn_h_d dp_h_d] [cal_d valid_d cal_busy_d fault_d window_d] jewelo_logic
 aout_logic [cal_d valid_d cal_busy_d fault_d window_d] [cal_l valid_a busy_a fault_a win_a] logic_out
-.model jewelo_logic d_cosim simulation="ivlng"
+* The logic's outputs take effect 1 us after the clk_h edge that caused them. A delay
+* longer than the largest time step (1 us) lets d_cosim hand every output over without
+* cutting back a step that ngspice has already taken, which ended in "timestep too
+* small" or a time reversal in the Icarus shim.
+.model jewelo_logic d_cosim simulation="ivlng" delay=1u
 + sim_args=["$ROOT/build/cosim/jewelo_cosim.vvp" "+cal_sel=1" "+win_cycles=256"]
 * One threshold: a band between in_low and in_high passes an edge through x, which
 * Verilog sees as two rising edges.

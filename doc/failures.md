@@ -8,6 +8,27 @@ The first cut used a 4/2 um inverter PMOS and a single 0.5/10 um NMOS. At ss, 0.
 ## Input stage gain collapsed at the fast corner
 With a 1/2 um split header the output common mode followed VDDA, so at ff, 0.6 V and 60 C the outputs sat 40 mV below the rail and the gain fell to 3.5. The header sets the output common mode at VDDA minus its own VSG, and a strong header has a small VSG. Making both halves long and narrow (0.4/8 um) raises their VSG to about half of VDDA. The worst gain over the corners and the supply crossings is now 28 dB (ff, 0.6 V, 60 C).
 
+## Gated mirror copies kicked the bias line
+The first sources switched the mirror copies fully on and off. Each edge moved ibias by about 10 mV, and the unit charge of an isolated pulse differed from one inside a run by 10.8%. The copies now conduct all the time and are steered, either onto out or into an idle path (from VDDA for the sink, into a PMOS for the pull-up).
+
+## Single 10 um sink devices read 10 to 15% high at the fast corner
+At ff and 60 C the reference diode sits at only 0.05 to 0.15 V, where it is not saturated and DIBL is strong. Each unit is now a stack of eight 1/10 um devices (the models stop at L = 10 um), with matched cascodes on the reference and the PMOS feed so all stacks see the same drain voltage.
+
+## Pull-up current low at the slow corner
+With PMOS units of W/L = 1 the NMOS feed had only 0.13 V across it at VDDA = 0.45 V, and the pull-up read 2.6% low. W/L = 2 with the feed cascode gives -1.5%. The pull-up switch also had to grow to 4/2 um to pass 20 nA with out at 0.24 V, where an up pulse on cal_cap ends at slow.
+
+## Idle paths of the sources leaked at the fast corner
+NMOS idle and parking devices with Vgs = 0 leaked about 1 nA at ff and 60 C and took 4.8% off the pull-up. The pull-up idle path is now a PMOS with its well on its source, and a two-device idle path that could not carry 20 nA at 0.45 V was replaced by one device.
+
+## Gate tunnelling through the calibration switches
+With 1.1 V across the oxide, switches of L = 0.5 um tunnelled 0.2 to 0.45 nA each at ff and 60 C, about 5% of the unit current, into ccal during calibration and into CE during measurement. The switches use the minimum 0.13 um length, where the gate current is about 3 pA. This is the one exception to the 0.5 um minimum on the VDDA side.
+
+## Pattern dependence of the sources is 0.45%, not 0.3%
+Every pulse that starts a run carries a fixed extra charge. Between pulses the pull-up's internal node rests about 58 mV above out (0.26 V against 0.20 V at typical), and the sink node rests at VDDA less a threshold, so each first pulse shares about 5 fC with out and kicks pbias. Five attempts to park the idle current closer to out (an NMOS diode park node of two sizes, cross-coupled idle gates, a smaller pull-up switch, larger PMOS units) moved the figure between 0.26% and 1.97% at one corner or another, and none met 0.3% at all three. A park level within about 10 mV of out at every corner needs a replica of out, which costs 5 to 10 nA. The figure stays open in the pending list.
+
+## Pull-up mismatch of 4.3%
+Over eight mismatch samples at typical the pull-up current has a sigma of 4.3% with 2/1 um PMOS units, against 0.6% for the pull-down. 12/6 um units bring it to 1.25% but double the pattern dependence (1.06%), because the larger drain capacitance shares more charge. The 2/1 um units stay for now, and the trade is open.
+
 ## decision_ff hysteresis from the SR latch load
 A NAND SR latch hung directly on the sense amplifier's internal nodes loaded them unequally, depending on the state it held, and the decision at +0.9 mV came out wrong. Equal minimum inverters now buffer both nodes, and a NOR SR latch follows them.
 
@@ -23,8 +44,11 @@ ngspice prints its progress with a carriage return and no newline, so the first 
 ## Kf is good to one count of n0, not half a count
 At zero load and with the pull-up 1% stronger, two of nine start phases gave KF = 0.98456 against a true 0.99010. RE drifts across a whole 40 mV step between slips of the limit cycle, so the two down-after-up markers that bound the count can differ by one step. The residual budget now carries one count of Kf (78 pA) beside two counts of window edges (156 pA), 234 pA against the 300 pA limit.
 
-## d_cosim reported a time reversal at a clock edge
-In the first whole-circuit run ngspice rejected a time step 0.6 ns after VVP had already run to the clk_h edge, and the Icarus shim printed `Error: time reversal`, which voids a sign-off run. The shim reports any backstep longer than one tick of the simulation precision, which was 1 ps. The cosim wrapper now sets a 1 us unit and precision, and the RTL carries no timescale of its own, so a backstep inside one microsecond is ignored. The logic acts only on clk_h edges, so nothing is lost.
+## Loop testbench cost over budget
+With `tran 0.2u` ngspice kept its step below 0.2 us, so each 40 us period took at least 200 time points before any edge was resolved. The testbenches now use a 1 us print step. About 240 time points a period still go to the two clock edges (the sense amplifier, three level shifters and the bridges). With the final sources (70 transistors, most of them in the eight-device stacks) one period costs about 0.85 core-seconds alone and 1.43 with eight runs sharing the cores, against 0.3.
 
-## Loop bench cost 0.6 core-seconds a period
-With `tran 0.2u` ngspice kept its step below 0.2 us, so each 40 us period took at least 200 time points before any edge was resolved. The benches now use a 1 us print step. About 240 time points a period still go to the two clock edges (the sense amplifier, three level shifters and the bridges), which leaves the cost near 0.6 core-seconds a period with `method=gear reltol=1e-4`.
+## The Icarus shim reported a time reversal
+With the logic on a 1 ps grid and d_cosim's default 1 ns output delay, the shim printed `Error: time reversal` when the logic answered the clk_h edge of reset release, which voids a sign-off run. d_cosim advances the logic after every accepted step, and an answer that comes later than the output delay makes it cut back the step that ngspice has just taken, after VVP has already run ahead. The output delay is now 1 us, longer than the largest time step, so every answer is handed over without a cut. A try with the logic on a 1 us grid instead made things worse, since VVP's time then lagged ngspice's by up to a microsecond.
+
+## Whole-circuit runs stop with "timestep too small" near clock edges (open)
+Some loop and start-up runs stop with "timestep too small", just before or just after a CLK rise, at random corners and loads, naming node vref, node ibias or no node. The run is repeatable: the same deck stops at the same time point. The stop came back with the d_cosim logic, with the bridges, and with the logic and bridges all removed, and with VREF driven directly, so it comes from the transistor circuit's simulation and not from the cosimulation. Removing the decision_ff or all three level shifters moved the stop rather than removing it. These changes were tried on the whole set of loop runs and none brought the stops to zero: a 10 TOhm shunt on every node (slower, dropped), a 1 fC charge tolerance (`chgtol=1e-15`, kept), the clock edges moved 0.3137 us off whole microseconds (kept), a 1 us output delay on d_cosim (kept, see above), and a clock with smooth tanh edges and no breakpoints (more stops, dropped). The rows of the runs that stop are in the pending list until the cause is found.
