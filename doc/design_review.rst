@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - With RST_N released before a slow VDDA ramp, a fixed 16-period wait ran out with cal_cap five steps below VREF, Kf read 3.9% high and the zero-load residual was 390 pA.
      - medium
      - Calibration starts only after the lock rule holds on cal_cap, and FAULT is set if it does not within 64 periods.
-     - Row ``startup``. The recorded run with VDDA ramped over 5 ms after reset release at the slow corner is ``make startup-late``; its result is in the README.
+     - Row ``startup``, and the recorded run ``make startup-late`` (slow corner, VDDA ramped over 5 ms after reset release), which gave the same p0, n0 and KF as the normal slow start-up (README).
    * - D5
      - RE sits anywhere in a band two unit steps wide, and a fixed calibration length leaves p0 off by up to a count, so the estimate at +10 nA summed to 790 pA against 750 pA.
      - medium

@@ -51,4 +51,4 @@ With `tran 0.2u` ngspice kept its step below 0.2 us, so each 40 us period took a
 With the logic on a 1 ps grid and d_cosim's default 1 ns output delay, the shim printed `Error: time reversal` when the logic answered the clk_h edge of reset release, which voids a sign-off run. d_cosim advances the logic after every accepted step, and an answer that comes later than the output delay makes it cut back the step that ngspice has just taken, after VVP has already run ahead. The output delay is now 1 us, longer than the largest time step, so every answer is handed over without a cut. A try with the logic on a 1 us grid instead made things worse, since VVP's time then lagged ngspice's by up to a microsecond.
 
 ## Whole-circuit runs stop with "timestep too small" near clock edges (open)
-Some loop and start-up runs stop with "timestep too small", just before or just after a CLK rise, at random corners and loads, naming node vref, node ibias or no node. The run is repeatable: the same deck stops at the same time point. The stop came back with the d_cosim logic, with the bridges, and with the logic and bridges all removed, and with VREF driven directly, so it comes from the transistor circuit's simulation and not from the cosimulation. Removing the decision_ff or all three level shifters moved the stop rather than removing it. These changes were tried on the whole set of loop runs and none brought the stops to zero: a 10 TOhm shunt on every node (slower, dropped), a 1 fC charge tolerance (`chgtol=1e-15`, kept), the clock edges moved 0.3137 us off whole microseconds (kept), a 1 us output delay on d_cosim (kept, see above), and a clock with smooth tanh edges and no breakpoints (more stops, dropped). The rows of the runs that stop are in the pending list until the cause is found.
+Some loop and start-up runs stop with "timestep too small", just before or just after a CLK rise, at random corners and loads, naming node vref, node ibias or no node. The run is repeatable: the same deck stops at the same time point. The stop came back with the d_cosim logic, with the bridges, and with the logic and bridges all removed, and with VREF driven directly, so it comes from the transistor circuit's simulation and not from the cosimulation. Removing the decision_ff or all three level shifters moved the stop rather than removing it. These changes were tried on the whole set of loop runs and none brought the stops to zero: a 10 TOhm shunt on every node (slower, dropped), a 1 fC charge tolerance (`chgtol=1e-15`, kept), the clock edges moved 0.3137 us off whole microseconds (kept), a 1 us output delay on d_cosim (kept, see above), and a clock with smooth tanh edges and no breakpoints (more stops, dropped). In the final configuration the loop runs at the slow corner also find no operating point (gmin and source stepping both fail) and never start, while the slow start-up run, which ramps its supplies from 0, does; with the 10 TOhm shunt they had started. The rows of the runs that stop are in the pending list until the cause is found.
