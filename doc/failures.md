@@ -45,7 +45,7 @@ ngspice prints its progress with a carriage return and no newline, so the first 
 At zero load and with the pull-up 1% stronger, two of nine start phases gave KF = 0.98456 against a true 0.99010. RE drifts across a whole 40 mV step between slips of the limit cycle, so the two down-after-up markers that bound the count can differ by one step. The residual budget now carries one count of Kf (78 pA) beside two counts of window edges (156 pA), 234 pA against the 300 pA limit.
 
 ## Loop testbench cost over budget
-With `tran 0.2u` ngspice kept its step below 0.2 us, so each 40 us period took at least 200 time points before any edge was resolved. The testbenches now use a 1 us print step. About 240 time points a period still go to the two clock edges (the sense amplifier, three level shifters and the bridges). With the final sources (70 transistors, most of them in the eight-device stacks) one period costs about 0.85 core-seconds alone and 1.43 with eight runs sharing the cores, against 0.3.
+With `tran 0.2u` ngspice kept its step below 0.2 us, so each 40 us period took at least 200 time points before any edge was resolved. The testbenches now use a 1 us print step. About 240 time points a period still go to the two clock edges (the sense amplifier, three level shifters and the bridges). With the final sources (70 transistors, most of them in the eight-device stacks) one period costs about 0.85 core-seconds alone and 1.41 to 1.61 with eight runs sharing the cores (run "CI 2026-12-22"), against 0.3.
 
 ## The Icarus shim reported a time reversal
 With the logic on a 1 ps grid and d_cosim's default 1 ns output delay, the shim printed `Error: time reversal` when the logic answered the clk_h edge of reset release, which voids a sign-off run. d_cosim advances the logic after every accepted step, and an answer that comes later than the output delay makes it cut back the step that ngspice has just taken, after VVP has already run ahead. The output delay is now 1 us, longer than the largest time step, so every answer is handed over without a cut. A try with the logic on a 1 us grid instead made things worse, since VVP's time then lagged ngspice's by up to a microsecond.
