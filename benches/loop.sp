@@ -1,13 +1,8 @@
 Jewelo loop: whole potentiostat with its logic on the Randles cell
 .param vdd=0.5 vddh=1.2 iload=5n
 .param period=40u phase=0.3137u
-
-* supplies
-vdda vdda 0 {vdd}
-vddh vddh 0 {vddh}
-
-* reset, released after four periods
-vrst rst_a 0 pwl(0 0 {4*period+period/4+phase} 0 {4*period+period/4+phase+100n} {vddh})
+* supplies ramp over 10 us, reset released after four periods
+.param t_ramp=10u t_ramp_h=10u t_release={4*period+period/4+phase}
 
 .include include/jewelo_top.sp
 
@@ -15,10 +10,14 @@ vrst rst_a 0 pwl(0 0 {4*period+period/4+phase} 0 {4*period+period/4+phase+100n} 
 vil iload_v 0 {iload}
 
 .control
-save v(re) v(ce) v(vdda) v(vddh) i(vdda) i(vddh) v(win_a) v(valid_a) v(xpot.cal) v(clk_h) v(dn_h) v(dp_h) v(iload_v)
-tran 1u 24.5m
+save v(re) v(vdda) v(vddh) i(vdda) i(vddh) v(win_a) v(valid_a) v(iload_v)
+
+* The run ends at the first VALID; 30 ms is only a bound for a run that never gets there.
+stop when v(valid_a) > 0.6
+tran 1u 30m
 rusage time
-let sim_periods = 24.5m/40u
+let t_end = time[length(time)-1]
+let sim_periods = t_end/40u
 print sim_periods
 meas tran iload_set find v(iload_v) at=1u
 let iload_na = iload_set*1e9
@@ -26,20 +25,20 @@ print iload_na
 let win_cycles = 256
 print win_cycles
 
-* window edges
+* the first window, from the logic's own window output
 meas tran t_ws when v(win_a)=0.6 rise=1
-let t_we = t_ws + 256*40u
-meas tran t_valid when v(valid_a)=0.6 rise=1
+meas tran t_we when v(win_a)=0.6 fall=1
+let window_periods = (t_we-t_ws)/40u
+print window_periods
 meas tran re_mean avg v(re) from=t_ws to=t_we
-meas tran re_max max v(re) from=t_ws to=t_we
-meas tran re_min min v(re) from=t_ws to=t_we
-meas tran re_start_v find v(re) at=t_ws
-meas tran re_end_v find v(re) at=t_we
 let we_re_mv = (0.4-re_mean)*1000
-let ripple_mv = (re_max-re_min)*1000
-let re_start_mv = re_start_v*1000
-let re_end_mv = re_end_v*1000
-print we_re_mv ripple_mv re_start_mv re_end_mv
+print we_re_mv
+
+* RE for the post script, which samples its band just before each CLK fall
+let period_s = 40u
+let fall_phase_s = 0.3137u
+print period_s fall_phase_s
+wrdata re_wave.txt v(re)
 
 * power over the window
 meas tran ia avg i(vdda) from=t_ws to=t_we

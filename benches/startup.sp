@@ -1,13 +1,9 @@
 Jewelo start-up: supplies ramp from 0, reset release, calibration on cal_cap
 .param vdd=0.5 vddh=1.2 iload=0
 .param period=40u phase=0.3137u
-* VDDA ramp time, reset release and run length; a late run releases reset during a long ramp
-.param t_ramp={4*period} t_release={4*period+period/4+phase} tstop=12.5m
-
-* supplies from 0
-vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
-vddh vddh 0 pwl(0 0 {4*period} {vddh})
-vrst rst_a 0 pwl(0 0 {t_release} 0 {t_release+100n} {vddh})
+* VDDA ramp time, reset release and run length; a late run releases reset during a long ramp.
+* The run ends 40 periods after release, once the lock rule holds on cal_cap.
+.param t_ramp={4*period} t_ramp_h={4*period} t_release={4*period+period/4+phase} tstop={t_release+40*period}
 
 .include include/jewelo_top.sp
 

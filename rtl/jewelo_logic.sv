@@ -1,12 +1,10 @@
 // Counter and sequencer of the bang-bang potentiostat. After reset it waits
-// for lock on cal_cap, counts p0 and n0 between two down-after-up decisions so
-// that both ends sit at the same limit-cycle phase, divides KF = p0/n0, then
-// connects the cell and runs back-to-back windows of win_cycles periods
-// (clamped to at least 128), each giving the counts, NF = KF*n - p and
-// IEST = NF*20000/M rounded toward zero. NF is accumulated one decision at a
-// time, KF for each n and 2^14 for each p, so there is no multiplier. A zero
-// p0 or n0, or a loop that never locks, sets fault and holds KF at 0xFFFF,
-// while zero counts in a window are ordinary results.
+// for lock on cal_cap, counts p0 and n0 between two limit-cycle markers (a down
+// decision that follows an up) and divides KF = p0/n0, then connects the cell.
+// Windows then run back to back from a marker, each ending on the first marker
+// at or after win_cycles periods (at least 128) and giving the counts,
+// NF = KF*n - p and IEST = NF*20000/M over its actual length M. A zero p0 or
+// n0, or a loop that never locks, sets fault and holds KF at 0xFFFF.
 
 module jewelo_logic (
     input  logic        clk_h,
@@ -32,6 +30,7 @@ module jewelo_logic (
         CAL_COUNT,
         CAL_DIVIDE,
         CELL_LOCK,
+        CELL_ARM,
         MEASURE
     } state_t;
 
@@ -39,6 +38,7 @@ module jewelo_logic (
     localparam logic [12:0] CELL_LOCK_LIMIT = 13'd4096;
     localparam logic [16:0] MARKER_MARGIN   = 17'd64;
     localparam logic [16:0] MIN_WINDOW      = 17'd128;
+    localparam logic [17:0] MAX_WINDOW      = 18'h1FFFF;
 
     state_t state;
 
@@ -50,7 +50,7 @@ module jewelo_logic (
     logic [16:0] p_total;
     logic [16:0] n_total;
     logic [35:0] nf_total;
-    logic [16:0] window_length;
+    logic [16:0] window_target;
     logic        previous_up;
     logic        iest_negative;
 
@@ -69,6 +69,7 @@ module jewelo_logic (
     assign cycles_next = cycles + 17'd1;
     assign p_next      = p_total + {16'd0, up};
     assign n_next      = n_total + {16'd0, down};
+    // KF for each n and 2^14 for each p, so no multiplier
     assign nf_next     = nf_total + (down ? {20'd0, kf} : 36'd0)
                                   - (up ? 36'd16384 : 36'd0);
 
@@ -104,8 +105,22 @@ module jewelo_logic (
                       || (state == CAL_LOCK && lock_timeout);
     assign cal_usable  = p_next != 17'd0 && n_next != 17'd0;
 
-    logic window_end;
-    assign window_end = state == MEASURE && cycles_next >= window_length;
+    // window start and end
+    logic        window_start;
+    logic [17:0] window_limit;
+    logic        window_end;
+    assign window_start = state == CELL_ARM && (marker || cycles_next >= MARKER_MARGIN);
+
+    // A loop near full scale can go a whole window without a marker. Such a
+    // window starts or ends MARKER_MARGIN periods late at any phase and fault
+    // is left alone, because its counts are still exact and only the edge
+    // error widens to the limit-cycle band. The limit is capped so that M and
+    // the counts stay within 17 bits.
+    assign window_limit = ({1'b0, window_target} + {1'b0, MARKER_MARGIN} > MAX_WINDOW)
+                        ? MAX_WINDOW : {1'b0, window_target} + {1'b0, MARKER_MARGIN};
+    assign window_end   = state == MEASURE
+                       && ((marker && cycles_next >= window_target)
+                           || {1'b0, cycles_next} >= window_limit);
 
     // shared divider
     logic        divide_start;
@@ -124,7 +139,7 @@ module jewelo_logic (
 
     assign divide_start = (cal_stop && cal_usable) || window_end;
     assign numerator    = state == MEASURE ? nf_scaled[49:14] : {5'd0, p_next, 14'd0};
-    assign divisor      = state == MEASURE ? window_length : n_next;
+    assign divisor      = state == MEASURE ? cycles_next : n_next;
 
     jewelo_divider divider (
         .clk       (clk_h),
@@ -160,7 +175,7 @@ module jewelo_logic (
             p_total       <= '0;
             n_total       <= '0;
             nf_total      <= '0;
-            window_length <= MIN_WINDOW;
+            window_target <= MIN_WINDOW;
             previous_up   <= 1'b0;
             iest_negative <= 1'b0;
         end else begin
@@ -207,15 +222,23 @@ module jewelo_logic (
                 end
 
                 CELL_LOCK: begin
-                    cycles        <= '0;
-                    p_total       <= '0;
-                    n_total       <= '0;
-                    nf_total      <= '0;
-                    window_length <= win_clamped;
+                    cycles   <= '0;
+                    p_total  <= '0;
+                    n_total  <= '0;
+                    nf_total <= '0;
                     if (locked || lock_timeout)
-                        state <= MEASURE;
+                        state <= CELL_ARM;
                     if (lock_timeout)
                         fault <= 1'b1;
+                end
+
+                CELL_ARM: begin
+                    cycles <= cycles_next;
+                    if (window_start) begin
+                        state         <= MEASURE;
+                        cycles        <= '0;
+                        window_target <= win_clamped;
+                    end
                 end
 
                 MEASURE: begin
@@ -228,7 +251,7 @@ module jewelo_logic (
                         p_total       <= '0;
                         n_total       <= '0;
                         nf_total      <= '0;
-                        window_length <= win_clamped;
+                        window_target <= win_clamped;
                     end else begin
                         cycles   <= cycles_next;
                         p_total  <= p_next;

@@ -34,7 +34,18 @@ module jewelo_cosim (
 
     jewelo_logic logic_core (.*);
 
-    assign window = logic_core.measuring;
+    // first window only: high from the clk_h edge that starts it to the edge
+    // that takes its last decision, M periods, so the bench averages over it
+    logic first_window_done;
+
+    always_ff @(posedge clk_h or negedge rst_n) begin
+        if (!rst_n)
+            first_window_done <= 1'b0;
+        else if (logic_core.window_end)
+            first_window_done <= 1'b1;
+    end
+
+    assign window = logic_core.measuring && !first_window_done;
 
     // figures, each printed once
     bit kf_reported = 0;
@@ -63,6 +74,7 @@ module jewelo_cosim (
             $display("n_count = %0d", n_count);
             $display("nf = %0.6f", $itor($signed(nf)) / 16384.0);
             $display("iest_pa = %0d", $signed(iest));
+            $display("win_length = %0d", logic_core.divider.divisor_held);
             $display("fault = %0d", fault);
         end
     end

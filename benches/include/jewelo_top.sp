@@ -1,9 +1,14 @@
-* Jewelo on the Randles cell with its logic; the including deck supplies vdda, vddh and rst_a
+* Jewelo on the Randles cell with its logic; the including deck sets vdd, vddh, the ramps and t_release
 
 * levels above the leaf blocks, and the kit inverters
 .include ../../cells/core.sp
 .include ../../cells/potentiostat.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies from 0, reset held until t_release
+vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
+vddh vddh 0 pwl(0 0 {t_ramp_h} {vddh})
+vrst rst_a 0 pwl(0 0 {t_release} 0 {t_release+100n} {vddh})
 
 * set point, bias reference and clock, each through a source impedance
 vref vref_s 0 0.2
@@ -12,8 +17,20 @@ cref vref 0 10p
 ibias 0 ibias 5n
 rbias ibias 0 200G
 cbias ibias 0 2p
-* clock edges offset by {phase} from whole microseconds
-vclk clk_s 0 pulse(0 {vdd} {period/2+phase} 100n 100n {period/2-100n} {period})
+
+* clock, 100 ns ramps offset by {phase} from whole microseconds
+* Every ramp has a vertex each 10 ns. A vertex is a time-step breakpoint, so no step
+* can span a ramp: a step across a whole edge sent the kit's MOS model, which has no
+* Newton voltage limiting, to megavolts and the run ended with "timestep too small".
+.param t_rise={period/2+phase}
+.param t_fall={period+phase}
+vclk clk_s 0 pwl(0 0 {t_rise} 0
++ {t_rise+10n} {0.1*vdd} {t_rise+20n} {0.2*vdd} {t_rise+30n} {0.3*vdd} {t_rise+40n} {0.4*vdd}
++ {t_rise+50n} {0.5*vdd} {t_rise+60n} {0.6*vdd} {t_rise+70n} {0.7*vdd} {t_rise+80n} {0.8*vdd}
++ {t_rise+90n} {0.9*vdd} {t_rise+100n} {vdd} {t_fall} {vdd}
++ {t_fall+10n} {0.9*vdd} {t_fall+20n} {0.8*vdd} {t_fall+30n} {0.7*vdd} {t_fall+40n} {0.6*vdd}
++ {t_fall+50n} {0.5*vdd} {t_fall+60n} {0.4*vdd} {t_fall+70n} {0.3*vdd} {t_fall+80n} {0.2*vdd}
++ {t_fall+90n} {0.1*vdd} {t_fall+100n} 0 {t_rise+period} 0) r={t_rise}
 rclk clk_s clk 10k
 
 * Randles cell: WE held at 0.4 V, double layer at equilibrium (RE 0.2 V). The faradaic

@@ -1,4 +1,4 @@
-// Self-checking testbench for jewelo_logic around a behavioural loop.
+// Self-checking testbench for jewelo_logic and its d_cosim wrapper around a behavioural loop.
 `timescale 1ns / 1ps
 
 module tb_logic;
@@ -26,6 +26,21 @@ module tb_logic;
 
     jewelo_logic dut (.*);
 
+    // the d_cosim wrapper at its own setting (cal_sel 1, 256 cycles)
+    logic wrapper_window;
+
+    jewelo_cosim wrapper (
+        .clk_h    (clk_h),
+        .rst_n    (rst_n),
+        .dn_h     (dn_h),
+        .dp_h     (dp_h),
+        .cal      (),
+        .valid    (),
+        .cal_busy (),
+        .fault    (),
+        .window   (wrapper_window)
+    );
+
     always #(PERIOD / 2) clk_h = ~clk_h;
 
     // behavioural loop, voltages in mV
@@ -40,6 +55,7 @@ module tb_logic;
     localparam int ZERO_N0     = 1;
     localparam int ALWAYS_DOWN = 2;
     localparam int NO_MARKER   = 3;
+    localparam int STUCK_CELL  = 4;
 
     task automatic half_period();
         real step;
@@ -63,7 +79,9 @@ module tb_logic;
     logic log_cal  [0:MAX_DECISIONS];
     logic log_valid[0:MAX_DECISIONS];
     logic log_fault[0:MAX_DECISIONS];
+    logic log_window[0:MAX_DECISIONS];
     int   valid_count;
+    int   scripted_cell_first;
 
     function automatic logic scripted_down(int index);
         if (stream == ALWAYS_DOWN)
@@ -71,6 +89,9 @@ module tb_logic;
         // one up at decision 3, so lock comes but no down ever follows an up
         if (stream == NO_MARKER)
             return index != 3;
+        // on the cell, one marker at decision 4 for the lock, then down only
+        if (stream == STUCK_CELL)
+            return index - scripted_cell_first + 1 != 3;
         // dd uu until the calibration start marker, then up only
         if (index <= 17)
             return ((index - 1) % 4) < 2;
@@ -87,13 +108,16 @@ module tb_logic;
             log_cal[decisions]   = cal;
             log_valid[decisions] = valid;
             log_fault[decisions] = fault;
+            log_window[decisions] = wrapper_window;
             valid_count += valid;
         end
     end
 
     always @(negedge clk_h) begin
         half_period();
-        if (stream != LOOP && rst_n)
+        if (stream == STUCK_CELL && !cal && scripted_cell_first == 0)
+            scripted_cell_first = decisions + 1;
+        if (stream != LOOP && rst_n && !(stream == STUCK_CELL && cal))
             decision_down = scripted_down(decisions + 1);
         dn_h <= decision_down;
         dp_h <= !decision_down;
@@ -198,6 +222,35 @@ module tb_logic;
         end
     endtask
 
+    // reference windows on the cell: each starts after a marker (or 64
+    // decisions without one) and ends on the first marker at or after
+    // `length` decisions, or after `length` + 64
+    int ref_window_first;
+    int ref_window_last;
+
+    task automatic reference_window(int window_index, int length);
+        int lock, index, cycles, limit;
+        if (window_index == 0) begin
+            lock = reference_lock(first_cell_decision(), 4096);
+            index = lock < 0 ? -lock : lock;
+            cycles = 0;
+            do begin
+                index++;
+                cycles++;
+            end while (!is_marker(index) && cycles < 64);
+            ref_window_last = index;
+        end
+        ref_window_first = ref_window_last + 1;
+        limit = length + 64 > 131071 ? 131071 : length + 64;
+        index = ref_window_first;
+        cycles = 1;
+        while (!(is_marker(index) && cycles >= length) && cycles < limit) begin
+            index++;
+            cycles++;
+        end
+        ref_window_last = index;
+    endtask
+
     function automatic int first_cell_decision();
         for (int k = 1; k <= decisions; k++)
             if (!log_cal[k])
@@ -221,24 +274,34 @@ module tb_logic;
         repeat (count) @(posedge clk_h);
     endtask
 
-    task automatic start(real initial_cap, int select, int window, int kind);
+    task automatic start(real initial_cap, int select, int window, int kind,
+                         real initial_cell = VREF);
         rst_n = 1'b0;
         stream = kind;
         cal_sel = select[1:0];
         win_cycles = window[16:0];
         v_cap = initial_cap;
-        v_cell = VREF;
+        v_cell = initial_cell;
         decisions = 0;
         valid_count = 0;
+        scripted_cell_first = 0;
         wait_decisions(4);
         #(PERIOD / 4) rst_n = 1'b1;
     endtask
 
+    // per-window results of the last loop case
+    int window_iest  [0:7];
+    int window_length[0:7];
+    int window_p     [0:7];
+    int window_n     [0:7];
+
     // Run the loop through calibration and `windows` windows and compare
     // every output with the reference computed from the decision log.
     task automatic loop_case(string name, int select, int window, real load, int windows,
-                             real tolerance_pa, real initial_cap = VREF);
-        int length, cell_first, cell_lock, seen, window_end, latency;
+                             real tolerance_pa, real initial_cap = VREF,
+                             real initial_cell = VREF);
+        int length, seen, latency, measured, first_window_first, first_window_last;
+        bit window_ok;
         longint p, n, nf_ref;
         int iest_ref;
         real ideal;
@@ -246,7 +309,7 @@ module tb_logic;
         ratio = 1.01;
         load_na = load;
         length = window < 128 ? 128 : window;
-        start(initial_cap, select, window, LOOP);
+        start(initial_cap, select, window, LOOP, initial_cell);
 
         for (int k = 0; k < 3000 && cal; k++)
             @(posedge clk_h);
@@ -265,19 +328,26 @@ module tb_logic;
             @(posedge clk_h);
             #1;
             if (log_valid[decisions]) begin
-                cell_first = first_cell_decision();
-                cell_lock = reference_lock(cell_first, 4096);
-                window_end = cell_lock + (seen + 1) * length;
+                reference_window(seen, length);
+                measured = ref_window_last - ref_window_first + 1;
                 p = 0;
                 n = 0;
-                for (int k = window_end - length + 1; k <= window_end; k++) begin
+                for (int k = ref_window_first; k <= ref_window_last; k++) begin
                     p += log_up[k];
                     n += log_down[k];
                 end
                 nf_ref = longint'(ref_kf) * n - (p << 14);
-                iest_ref = iest_of(nf_ref, length);
-                latency = decisions - window_end;
-                check(cell_lock > 0, {name, ": cell locks"});
+                iest_ref = iest_of(nf_ref, measured);
+                latency = decisions - ref_window_last;
+                check(reference_lock(first_cell_decision(), 4096) > 0, {name, ": cell locks"});
+                check(is_marker(ref_window_first - 1) && is_marker(ref_window_last)
+                      && measured >= length && measured <= length + 64,
+                      $sformatf("%s window %0d: %0d decisions from %0d, markers %0b %0b",
+                                name, seen, measured, ref_window_first,
+                                is_marker(ref_window_first - 1), is_marker(ref_window_last)));
+                check(p_count + n_count == measured,
+                      $sformatf("%s window %0d: p + n %0d, length %0d",
+                                name, seen, p_count + n_count, measured));
                 check(p_count == p && n_count == n,
                       $sformatf("%s window %0d: counts p %0d n %0d, reference %0d %0d",
                                 name, seen, p_count, n_count, p, n));
@@ -290,15 +360,34 @@ module tb_logic;
                 check(latency == 18,
                       $sformatf("%s window %0d: valid %0d clocks after the window",
                                 name, seen, latency));
+                window_iest[seen] = $signed(iest);
+                window_length[seen] = measured;
+                window_p[seen] = p_count;
+                window_n[seen] = n_count;
+                if (seen == 0) begin
+                    first_window_first = ref_window_first;
+                    first_window_last = ref_window_last;
+                end
                 seen++;
             end
         end
         check(seen == windows, $sformatf("%s: %0d of %0d windows", name, seen, windows));
 
+        // wrapper's window: high through the first window's decisions only
+        if (select == 1 && window == 256) begin
+            window_ok = 1;
+            for (int k = 1; k <= decisions; k++)
+                window_ok &= log_window[k] === (k >= first_window_first && k <= first_window_last);
+            check(window_ok, $sformatf("%s: wrapper window over decisions %0d to %0d", name,
+                                       first_window_first, first_window_last));
+        end
+
         // the pull-up carries 1.01 units, so the estimate reads load/1.01
         ideal = load * 1000.0 / ratio;
-        check(magnitude($itor($signed(iest)) - ideal) <= tolerance_pa,
-              $sformatf("%s: iest %0d pA, load %0.0f pA", name, $signed(iest), ideal));
+        for (int k = 0; k < seen; k++)
+            check(magnitude(window_iest[k] - ideal) <= tolerance_pa,
+                  $sformatf("%s window %0d: iest %0d pA, load %0.0f pA", name, k,
+                            window_iest[k], ideal));
         $display("%s: p0 = %0d, n0 = %0d, kf = %0.6f, p = %0d, n = %0d, iest = %0d pA",
                  name, ref_p0, ref_n0, kf / 16384.0, p_count, n_count, $signed(iest));
     endtask
@@ -347,6 +436,72 @@ module tb_logic;
                   $sformatf("phase cal_sel 3: kf %0.6f, true %0.6f", kf_ratio, 1.0 / 1.01));
         end
 
+        // Windows end on a marker, at zero load with the pull-up 1% strong,
+        // over start phases of cal_cap and of the cell. With both edges on a
+        // marker RE differs by at most one step, so n/1.01 - p is within one
+        // count. Kf adds up to one more count (see the phase case), so the
+        // estimate must be within two counts of zero.
+        for (int cap = 160; cap <= 240; cap += 10)
+            for (int offset = -4; offset <= 4; offset++) begin
+                loop_case($sformatf("end marker, cal_cap %0d mV, cell %0d uV", cap, offset * 50),
+                          1, 256, 0.0, 3, 250.0, cap, VREF + 0.05 * offset);
+                for (int k = 0; k < 3; k++) begin
+                    check(magnitude(window_n[k] / ratio - window_p[k]) <= 1.0,
+                          $sformatf("end marker %0d mV %0d uV window %0d: p %0d n %0d",
+                                    cap, offset * 50, k, window_p[k], window_n[k]));
+                    check(magnitude(window_iest[k]) <= 2 * 20000.0 / window_length[k],
+                          $sformatf("end marker %0d mV %0d uV window %0d: iest %0d pA over %0d",
+                                    cap, offset * 50, k, window_iest[k], window_length[k]));
+                end
+            end
+
+        // the cell locks, then sticks at down: no marker to start or end a window
+        begin : stuck
+            int seen, lock, expected_first;
+            longint nf_ref;
+            start(VREF, 1, 256, STUCK_CELL);
+            for (int k = 0; k < 3000 && cal; k++)
+                @(posedge clk_h);
+            reference_calibration(256);
+            seen = 0;
+            for (int k = 0; k < 1200 && seen < 2; k++) begin
+                @(posedge clk_h);
+                #1;
+                if (log_valid[decisions]) begin
+                    reference_window(seen, 256);
+                    nf_ref = longint'(kf) * 320;
+                    check(p_count == 0 && n_count == 320
+                          && ref_window_last - ref_window_first + 1 == 320
+                          && decisions - ref_window_last == 18,
+                          $sformatf("stuck cell window %0d: p %0d n %0d, valid %0d after",
+                                    seen, p_count, n_count, decisions - ref_window_last));
+                    check($signed(nf) == nf_ref && $signed(iest) == iest_of(nf_ref, 320),
+                          $sformatf("stuck cell window %0d: nf %0d iest %0d", seen,
+                                    $signed(nf), $signed(iest)));
+                    seen++;
+                end
+            end
+            lock = reference_lock(first_cell_decision(), 4096);
+            reference_window(0, 256);
+            expected_first = lock + 65;
+            check(seen == 2, $sformatf("stuck cell: %0d of 2 windows", seen));
+            check(lock > 0 && ref_window_first == expected_first,
+                  $sformatf("stuck cell: lock at %0d, first window from %0d", lock,
+                            ref_window_first));
+            check(!fault && kf == ref_kf, $sformatf("stuck cell: fault %0b kf %0d", fault, kf));
+        end
+
+        // the longest window still fits the 17-bit counts
+        start(VREF, 1, 131071, STUCK_CELL);
+        for (int k = 0; k < 140000 && !valid; k++) begin
+            @(posedge clk_h);
+            #1;
+        end
+        check(valid && p_count == 0 && n_count == 131071 && !fault
+              && $signed(iest) == iest_of(longint'(kf) * 131071, 131071),
+              $sformatf("win_cycles 131071: valid %0b, p %0d n %0d, iest %0d", valid, p_count,
+                        n_count, $signed(iest)));
+
         // no up decision after the start marker
         start(VREF, 1, 256, ZERO_N0);
         wait_decisions(400);
@@ -384,12 +539,12 @@ module tb_logic;
                 @(posedge clk_h);
             cell_first = decisions + 1;
             check(!fault, "overload: no fault before the cell");
-            wait_decisions(4096 + 300);
+            wait_decisions(4096 + 500);
             #1;
             check(!log_fault[cell_first + 4095] && log_fault[cell_first + 4096],
                   "overload: fault after 4096 decisions on the cell");
             check(valid_count >= 1, "overload: windows still run");
-            check(n_count == 256 && p_count == 0,
+            check(n_count == 320 && p_count == 0,
                   $sformatf("overload: counts p %0d n %0d", p_count, n_count));
         end
 
