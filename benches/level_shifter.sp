@@ -17,10 +17,10 @@ rin insrc in 10k
 
 xdut vdda vddh 0 in out level_shifter
 
-* load: one sg13g2_inv_1 input (its device sizes) and wiring, on its own supply
-xloadn loadout out 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
-xloadp loadout out vddload vddload sg13_lv_pmos w=1.12u l=0.13u ng=1
-cout out 0 2f
+* load: one sg13g2_buf_1 input (its first inverter) and the 20 fF run to the logic, on its own supply
+xloadn loadout out 0 0 sg13_lv_nmos w=0.55u l=0.13u ng=1
+xloadp loadout out vddload vddload sg13_lv_pmos w=0.84u l=0.13u ng=1
+cout out 0 20f
 
 .control
 save in out vdda vddh vdda#branch vddh#branch

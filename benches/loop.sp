@@ -6,6 +6,11 @@ Jewelo loop: whole potentiostat with its logic on the Randles cell
 
 .include include/jewelo_top.sp
 
+* The whole circuit's figures rest on the pC charges of the cell and cal_cap, so the
+* ngspice default charge tolerance serves; the block testbenches keep 1 fC. At typical
+* +5 nA it gave the same counts and IEST as 1 fC, and 23% less time per period.
+.options chgtol=1e-14
+
 * echo of the set-up for the post script
 vil iload_v 0 {iload}
 

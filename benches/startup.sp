@@ -7,6 +7,11 @@ Jewelo start-up: supplies ramp from 0, reset release, calibration on cal_cap
 
 .include include/jewelo_top.sp
 
+* The whole circuit's figures rest on the pC charges of the cell and cal_cap, so the
+* ngspice default charge tolerance serves; the block testbenches keep 1 fC. At typical
+* +5 nA it gave the same counts and IEST as 1 fC, and 23% less time per period.
+.options chgtol=1e-14
+
 .save v(xpot.dn) v(vdda)
 .tran 1u {tstop}
 

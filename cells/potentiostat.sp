@@ -21,4 +21,8 @@ cwdp dp VSS 6f
 cwclk CLK VSS 5f
 cwcal cal VSS 20f
 cwcalb calb VSS 20f
+* clk_h, dn_h and dp_h run to the logic's edge
+cwclkh clk_h VSS 20f
+cwdnh dn_h VSS 20f
+cwdph dp_h VSS 20f
 .ends

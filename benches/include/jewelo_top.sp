@@ -19,18 +19,22 @@ rbias ibias 0 200G
 cbias ibias 0 2p
 
 * clock, 100 ns ramps offset by {phase} from whole microseconds
-* Every ramp has a vertex each 10 ns. A vertex is a time-step breakpoint, so no step
-* can span a ramp: a step across a whole edge sent the kit's MOS model, which has no
-* Newton voltage limiting, to megavolts and the run ended with "timestep too small".
+* Each ramp is ten 10 ns steps of ten pulse sources in series. Every corner of a pulse
+* is a time-step breakpoint, so no step can span an edge: a step across a whole edge
+* sent the kit's MOS model, which has no Newton voltage limiting, to megavolts.
+* A PWL with r= is no substitute: after a rejected step at its repeat point it was
+* evaluated at 0.4 V instead of 0, and the whole clocked circuit switched in one step.
 .param t_rise={period/2+phase}
-.param t_fall={period+phase}
-vclk clk_s 0 pwl(0 0 {t_rise} 0
-+ {t_rise+10n} {0.1*vdd} {t_rise+20n} {0.2*vdd} {t_rise+30n} {0.3*vdd} {t_rise+40n} {0.4*vdd}
-+ {t_rise+50n} {0.5*vdd} {t_rise+60n} {0.6*vdd} {t_rise+70n} {0.7*vdd} {t_rise+80n} {0.8*vdd}
-+ {t_rise+90n} {0.9*vdd} {t_rise+100n} {vdd} {t_fall} {vdd}
-+ {t_fall+10n} {0.9*vdd} {t_fall+20n} {0.8*vdd} {t_fall+30n} {0.7*vdd} {t_fall+40n} {0.6*vdd}
-+ {t_fall+50n} {0.5*vdd} {t_fall+60n} {0.4*vdd} {t_fall+70n} {0.3*vdd} {t_fall+80n} {0.2*vdd}
-+ {t_fall+90n} {0.1*vdd} {t_fall+100n} 0 {t_rise+period} 0) r={t_rise}
+vclk0 clk_0 0 pulse(0 {vdd/10} {t_rise} 10n 10n {period/2-10n} {period})
+vclk1 clk_1 clk_0 pulse(0 {vdd/10} {t_rise+10n} 10n 10n {period/2-10n} {period})
+vclk2 clk_2 clk_1 pulse(0 {vdd/10} {t_rise+20n} 10n 10n {period/2-10n} {period})
+vclk3 clk_3 clk_2 pulse(0 {vdd/10} {t_rise+30n} 10n 10n {period/2-10n} {period})
+vclk4 clk_4 clk_3 pulse(0 {vdd/10} {t_rise+40n} 10n 10n {period/2-10n} {period})
+vclk5 clk_5 clk_4 pulse(0 {vdd/10} {t_rise+50n} 10n 10n {period/2-10n} {period})
+vclk6 clk_6 clk_5 pulse(0 {vdd/10} {t_rise+60n} 10n 10n {period/2-10n} {period})
+vclk7 clk_7 clk_6 pulse(0 {vdd/10} {t_rise+70n} 10n 10n {period/2-10n} {period})
+vclk8 clk_8 clk_7 pulse(0 {vdd/10} {t_rise+80n} 10n 10n {period/2-10n} {period})
+vclk9 clk_s clk_8 pulse(0 {vdd/10} {t_rise+90n} 10n 10n {period/2-10n} {period})
 rclk clk_s clk 10k
 
 * Randles cell: WE held at 0.4 V, double layer at equilibrium (RE 0.2 V). The faradaic
@@ -44,8 +48,19 @@ bfar we sol i={iload}*min(max((0.7*v(vddh)-v(xpot.cal))/(0.4*v(vddh)),0),1)
 
 xpot vdda vddh 0 vref ibias clk re ce cal_l clk_h dn_h dp_h potentiostat
 
+* the logic's input buffers, kit cells on VDDH
+* Without a real load the shifter outputs were the lightest nodes of the circuit, and
+* every Newton runaway that ended a run started there.
+xbuf_clk clk_l clk_h vddh 0 sg13g2_buf_1
+xbuf_dn dn_l dn_h vddh 0 sg13g2_buf_1
+xbuf_dp dp_l dp_h vddh 0 sg13g2_buf_1
+* the flip-flops and the clock tree behind them
+cbuf_clk clk_l 0 10f
+cbuf_dn dn_l 0 10f
+cbuf_dp dp_l 0 10f
+
 * logic through d_cosim, at VDDH levels
-ain_logic [clk_h rst_a dn_h dp_h] [clk_h_d rst_n_d dn_h_d dp_h_d] logic_in
+ain_logic [clk_l rst_a dn_l dp_l] [clk_h_d rst_n_d dn_h_d dp_h_d] logic_in
 alogic [clk_h_d rst_n_d dn_h_d dp_h_d] [cal_d valid_d cal_busy_d fault_d window_d] jewelo_logic
 aout_logic [cal_d valid_d cal_busy_d fault_d window_d] [cal_l valid_a busy_a fault_a win_a] logic_out
 * The logic's outputs take effect 1 us after the clk_h edge that caused them. A delay

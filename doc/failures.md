@@ -50,5 +50,10 @@ With `tran 0.2u` ngspice kept its step below 0.2 us, so each 40 us period took a
 ## The Icarus shim reported a time reversal
 With the logic on a 1 ps grid and d_cosim's default 1 ns output delay, the shim printed `Error: time reversal` when the logic answered the clk_h edge of reset release, which voids a sign-off run. d_cosim advances the logic after every accepted step, and an answer that comes later than the output delay makes it cut back the step that ngspice has just taken, after VVP has already run ahead. The output delay is now 1 us, longer than the largest time step, so every answer is handed over without a cut. A try with the logic on a 1 us grid instead made things worse, since VVP's time then lagged ngspice's by up to a microsecond.
 
-## Whole-circuit runs stop with "timestep too small" near clock edges (open)
-Some loop and start-up runs stop with "timestep too small", just before or just after a CLK rise, at random corners and loads, naming node vref, node ibias or no node. The run is repeatable: the same deck stops at the same time point. The stop came back with the d_cosim logic, with the bridges, and with the logic and bridges all removed, and with VREF driven directly, so it comes from the transistor circuit's simulation and not from the cosimulation. Removing the decision_ff or all three level shifters moved the stop rather than removing it. These changes were tried on the whole set of loop runs and none brought the stops to zero: a 10 TOhm shunt on every node (slower, dropped), a 1 fC charge tolerance (`chgtol=1e-15`, kept), the clock edges moved 0.3137 us off whole microseconds (kept), a 1 us output delay on d_cosim (kept, see above), and a clock with smooth tanh edges and no breakpoints (more stops, dropped). In the final configuration the loop runs at the slow corner also find no operating point (gmin and source stepping both fail) and never start, while the slow start-up run, which ramps its supplies from 0, does; with the 10 TOhm shunt they had started. The rows of the runs that stop are in the pending list until the cause is found.
+## Whole-circuit runs stopped with "timestep too small" at clock edges
+Loop and start-up runs stopped with "timestep too small" near a CLK edge, at random corners, loads and mismatch samples, and no option tried in the first circuit (shunts, chgtol, trtol, the d_cosim delay, smooth clock edges) brought the stops to zero. The kit's MOS model runs through OSDI and has no Newton voltage limiting, so an iterate that runs away returns NaN, and every retry of the step starts from that NaN. Writing each 100 ns clock ramp as a PWL with a vertex every 10 ns (repeated with r=) and ramping the supplies from 0 with reset held did not help. With them, 4 of 5 typical runs at +5 nA stopped (the nominal run finished; samples 1 to 4 stopped at 4.38, 10.02, 9.98 and 0.14 ms). The same three samples with trtol 1 stopped at other times (18.02, 16.02 and 8.74 ms). Loading the level-shifter outputs with the logic's input buffers and 20 fF of wiring left 8 of 9 stopped.
+
+The cause was found with a copy of the kit's PSP model, compiled the same way but with a print of the terminal voltages of every device evaluated in a short time window (a diagnostic outside the project, since signoff loads the kit's own model). Every stop came in a step that arrived at the start of a CLK rise, a vertex where the PWL repeats, and in the repro of sample 4 (stopped at 140.314 us, 6 s of simulation) the clock node converged to 0.40 V at that time point instead of 0. After a rejected step at the repeat point, ngspice evaluated the repeated PWL on the wrong segment (0.4 V is 0.8 of VDDA, a vertex of the falling ramp), so the whole clocked circuit switched within one time step and the Newton iterates ran to hundreds of volts. Accepted points of the same PWL in a deck with only a resistor read 0 at every repeat, because no step is rejected there.
+
+The clock is now ten pulse sources in series, each giving a 10 ns step of the ramp, with the same waveform and a breakpoint at every 10 ns vertex, and no PWL repeat. The repro of sample 4 ran through, and so did the set of nine typical runs that had stopped, as listed below.
+
