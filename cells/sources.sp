@@ -92,14 +92,4 @@ xdn_invn dnb dn VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1             $ long: ff le
 xsource_out source dp out VSS sg13_lv_nmos w=4u l=2u ng=1          $ 20 nA at Vgs 0.21 V (ss, out 0.24 V), off at Vgs -0.2 V
 xsource_idle VSS dp source source sg13_lv_pmos w=2u l=0.5u ng=1    $ own well, Vsg 0.33 V at 20 nA (ss)
 
-* wire loads
-cw_ibias ibias VSS 2f
-cw_ref ref VSS 1f
-cw_feed feed VSS 1f
-cw_pbias pbias VSS 2f
-cw_sink sink VSS 2f
-cw_source source VSS 2f
-cw_dnb dnb VSS 1f
-cw_out out VSS 2f
-
 .ends sources

@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - D10
      - Whole-circuit runs stop with "timestep too small" at clock edges. In the landed CI 9 of 12 corner-load runs and 4 of 8 mismatch samples stopped. The kit's MOS model has no Newton voltage limiting, so an iterate that runs away to tens of volts returns NaN, and every retry of the step starts from that NaN.
      - high
-     - The clock is a PWL with a vertex every 10 ns through each 100 ns ramp, so no step spans an edge. Every runaway that ended a run was traced to the lightest strongly driven node, the unloaded level-shifter outputs, and the benches now load them with the logic's input buffers and the wiring to the logic. The runs that still stop are listed with a reason that starts with 'tool:'.
+     - The clock ramps are ten 10 ns steps of ten pulse sources in series, so every step of the ramp is a breakpoint and no time step spans an edge. A PWL with a vertex every 10 ns and repeated with r= was tried first, and after a rejected step at its repeat point ngspice evaluated it at 0.4 V instead of 0, which was the cause of the stops. The level-shifter outputs carry the logic's input buffers and their wiring as load.
      - Every loop, start-up and mismatch run of ``signoff run signoff/jewelo.toml``, one corner at a time in doc/failures.md and the whole CI run.
    * - D11
      - With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for the whole circuit, which made every loop run 1.5 times slower.
@@ -90,5 +90,5 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - D16
      - 22 loop runs and 3 start-up runs of about 612 periods at about 1 core-second a period are 15,300 core-seconds, 127 minutes on a 2-core machine, over CI's 120 minutes.
      - high
-     - Start-up runs end 40 periods after reset release, once the lock rule has held on cal_cap, and loop runs end at their first VALID. The cost of a period is cut by the time-step settings shown in doc/failures.md.
+     - Start-up runs end 40 periods after reset release, once the lock rule has held on cal_cap, and loop runs end at their first VALID. The whole-circuit testbenches use the default 10 fC charge tolerance instead of 1 fC, which gave the same counts and 23% less time per period.
      - The cost per period printed by every loop run, and CI's time and core-seconds in the README.

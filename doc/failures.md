@@ -55,5 +55,20 @@ Loop and start-up runs stopped with "timestep too small" near a CLK edge, at ran
 
 The cause was found with a copy of the kit's PSP model, compiled the same way but with a print of the terminal voltages of every device evaluated in a short time window (a diagnostic outside the project, since signoff loads the kit's own model). Every stop came in a step that arrived at the start of a CLK rise, a vertex where the PWL repeats, and in the repro of sample 4 (stopped at 140.314 us, 6 s of simulation) the clock node converged to 0.40 V at that time point instead of 0. After a rejected step at the repeat point, ngspice evaluated the repeated PWL on the wrong segment (0.4 V is 0.8 of VDDA, a vertex of the falling ramp), so the whole clocked circuit switched within one time step and the Newton iterates ran to hundreds of volts. Accepted points of the same PWL in a deck with only a resistor read 0 at every repeat, because no step is rejected there.
 
-The clock is now ten pulse sources in series, each giving a 10 ns step of the ramp, with the same waveform and a breakpoint at every 10 ns vertex, and no PWL repeat. The repro of sample 4 ran through, and so did the set of nine typical runs that had stopped, as listed below.
+The clock is now ten pulse sources in series, each giving a 10 ns step of the ramp, with the same waveform and a breakpoint at every 10 ns vertex, and no PWL repeat. The repro of sample 4 ran through, and so did the nine typical runs at +5 nA (nominal and eight mismatch samples) that had stopped, every one to its first VALID (run "typ +5 nA, 2026-12-22", `signoff sim signoff/jewelo.toml loop --corner typ --at iload=5n`, schematic). Their window estimates lay between -2.39% and +3.03% of span (nominal -0.26%), with ripple_mv 0.59 to 0.63 mV. The whole set of corners, loads and samples is in the README.
+
+## Unloaded level-shifter outputs
+clk_h, dn_h and dp_h drove nothing but the input bridges of the logic, about 1 fF of junctions. On the debug copy of the model they were where many Newton excursions first showed. The benches were also wrong to leave them bare, since every block must be loaded by its next stage. The potentiostat now carries 20 fF of wiring on each of them to the logic's edge, and the loop testbench puts the logic's input buffers (sg13g2_buf_1 on VDDH, with 10 fF of flip-flops and clock tree) between them and the bridges. The level-shifter testbench carries the same load, and its slow delays rose to 0.052 us (rise) and 0.131 us (fall) against 5 us.
+
+## Loop period cost with a 1 fC charge tolerance
+The first circuit ran with `chgtol=1e-15`, tried against the stops above. On the whole circuit it set the time step of every small node, and 24% of the time points were rejected. The loop and start-up testbenches now set the ngspice default of 10 fC, while the block testbenches keep 1 fC for their fC-level figures (pattern dependence). On the nominal typical +5 nA run the counts, KF and IEST were identical at 1, 10 and 100 fC, WE - mean RE moved by 4 uV, ripple_mv by 0.02 mV and ripple_raw_mv from 0.90 to 0.83 mV (0.78 at 100 fC), while one period cost 1.43, 1.10 and 0.82 core-seconds with three runs sharing the machine.
+
+## Input stage bandwidth at the slow corner
+The self-biased input stage fell to 0.71 nA at slow, where its output pole with the sense amplifier as load was about 0.5 kHz. A first differential load, two long NMOS with gates on VREF and RE across the outputs, met the three corners (26.3 dB, 7.3 kHz at slow), but its conductance follows the output common mode, about 0.33 V below VDDA. At slow the pole fell by about e for every 20 mV of VDDA (3.1 kHz at 0.47 V, 0.47 kHz at 0.6 V), and it gave 18.4 dB at fast, 60 C and 0.45 V. The load now is current-fed: one more 0.4 um PMOS finger on each input carries 1/15 of the stage current into a node mid, and two diode-connected NMOS return it to the outputs. Their conductance is their current over Ut, a fixed share of the stage gm at any corner, so the gain stays at 22 to 27 dB and the pole at 7.4 kHz or more. Ratioed PMOS must share their finger width: 0.15 um copies drifted from 0.46 to 1.4 times their ratio between slow and fast, while 0.4 um copies held within 4%.
+
+## Input stage testbench readings
+The gain was read as the peak of the derivative, which finds the higher gain a few mV off balance (42 dB where the gain at balance was 23 dB). It is now read at the balance point. The common-mode current step was still on during the new input step and moved the balance point by about 0.1 mV at slow, so 9 of 30 mismatch samples found no crossing; it is removed before the input step.
+
+## Window edges anywhere in the limit cycle
+A window of exactly WIN_CYCLES periods could end anywhere in a limit-cycle band three unit steps wide, and with one count of Kf the zero-load residual reached 312 pA against 300 pA (mismatch sample 8 of the first circuit's CI gave -2.07% of span). Each window now starts after a limit-cycle marker and ends on the first marker at or after WIN_CYCLES periods, and IEST divides by the actual length. In the logic testbench's behavioural loop at zero load with the pull-up 1% strong, over 81 start phases (243 windows), the worst window error fell from 155 pA to 78 pA.
 
