@@ -1,15 +1,18 @@
 # Jewelo: build, benches and sign-off
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 COSIM := $(BUILD)/cosim/jewelo_cosim.vvp
 RTL := rtl/jewelo_divider.sv rtl/jewelo_lock.sv rtl/jewelo_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORE_GDS := $(BUILD)/layout/core.gds
+CORE_CELLS := cells/core.sp cells/input_stage.sp cells/sources.sp cells/cal_switches.sp cells/cal_cap.sp
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim typ cal startup-late test logic-test signoff pending ci clean
+.PHONY: all cosim layout layout-figure typ cal startup-late test logic-test signoff pending ci clean
 
 all: cosim
 
@@ -19,19 +22,29 @@ $(COSIM): benches/cosim/jewelo_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s jewelo_cosim -o $@ $^
 
+# drawn core: DRC, LVS, extraction and its own row
+layout: $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml
+
+$(CORE_GDS): layout/draw_core.py layout/drawing.py $(CORE_CELLS)
+	$(PYTHON_EXE) layout/draw_core.py
+
+layout-figure: $(CORE_GDS)
+	$(PYTHON_EXE) layout/plot_core.py
+
 # whole potentiostat at typical, +5 nA
-typ: $(COSIM)
+typ: $(COSIM) $(CORE_GDS)
 	$(SIGNOFF) sim signoff/jewelo.toml loop --corner typ --at iload=5n --samples 0 --out $(BUILD)/typ \
 	  | tee $(BUILD)/typ.log
 	@grep -o -E '(we_re_mv|re_start_mv|re_end_mv|p_count|n_count|err_pct)=[^,]*' $(BUILD)/typ.log
 
 # reset release and calibration on cal_cap
-cal: $(COSIM)
+cal: $(COSIM) $(CORE_GDS)
 	$(SIGNOFF) sim signoff/jewelo.toml startup --corner typ --out $(BUILD)/cal | tee $(BUILD)/cal.log
 	@grep -o -E '(lock_cycles|p0|n0|kf)=[^,]*' $(BUILD)/cal.log
 
 # recorded run: reset released before a 5 ms VDDA ramp at the slow corner
-startup-late: $(COSIM)
+startup-late: $(COSIM) $(CORE_GDS)
 	$(SIGNOFF) sim signoff/jewelo.toml startup --corner slow --at t_ramp=5m --at t_release=170.3137u \
 	  --at tstop=18m --out $(BUILD)/startup-late | tee $(BUILD)/startup-late.log
 
@@ -41,7 +54,7 @@ test: logic-test
 logic-test:
 	bash tests/logic/run.sh
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(CORE_GDS)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -26,8 +26,10 @@ x1 vdda 0 inp inm outp outn input_stage
 * Source and drain at VSS is the pair's largest gate capacitance, while it evaluates.
 xldp 0 outp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xldn 0 outn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-cwp outp 0 3f
-cwn outn 0 3f
+* wiring: the drawn core's extraction gives 8.6 fF on outp and 8.0 fF on outn, and 3 fF
+* more run to the flip-flop outside the core
+cwp outp 0 12f
+cwn outn 0 11f
 
 * common-mode current step into both outputs
 * It is removed ahead of the input step: at slow, 0.05 nA is a seventh of each branch's

@@ -39,13 +39,4 @@ xtb mid inp rail VDDA sg13_lv_pmos w=0.4u l=2u ng=1
 xla mid mid outp VSS sg13_lv_nmos w=0.5u l=14u ng=1
 xlb mid mid outn VSS sg13_lv_nmos w=0.5u l=14u ng=1
 
-* estimated wire loads
-crail rail VSS 3f
-cwp outp VSS 4f
-cwn outn VSS 4f
-csa1 sa1 VSS 0.5f
-csa2 sa2 VSS 0.5f
-csb1 sb1 VSS 0.5f
-csb2 sb2 VSS 0.5f
-cmid mid VSS 1f
 .ends
