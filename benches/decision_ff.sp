@@ -3,7 +3,8 @@ decision_ff: resolution, pulse-edge timing, kickback and power
 .include ../cells/decision_ff.sp
 .include ../cells/level_shifter.sp
 
-.param cm = {vdd/2}
+* the input stage holds its outputs about 0.33 V below VDDA
+.param cm = {vdd-0.33}
 .param od = 1m
 .param polarity = 1
 .param tsample = 340u
@@ -56,7 +57,7 @@ cnh dnh 0 5f
 cch clkh 0 5f
 
 .control
-save clk inp inn dp dn xdut.o1 xdut.o2 vdda vddh vdda#branch vddh#branch
+save clk inp inn inpsrc dp dn xdut.o1 xdut.o2 vdda vddh vdda#branch vddh#branch
 
 * resolution and edge timing at both signs
 let results = vector(6)
@@ -118,7 +119,7 @@ alterparam od = 1m
 reset
 tran 20n 600u
 let vhalf = 0.5 * v(vdda)[0]
-let dev_p = abs(v(inp) - (vhalf + 0.5m))
+let dev_p = abs(v(inp) - v(inpsrc))
 let dev_d = abs(v(inp) - v(inn) - 1m)
 meas tran kick_cm max dev_p from = 165u to = 285u
 meas tran kick_diff max dev_d from = 165u to = 285u
@@ -136,8 +137,8 @@ let kick_decay_us = tdecay * 1e6 - 385.05
 echo "kick_decay_us = $&kick_decay_us"
 
 * junction areas come from the kit subcircuit (as=0 in the cell)
-let as_in = @n.xdut.xin1.nsg13_lv_nmos[as]
-let ad_in = @n.xdut.xin1.nsg13_lv_nmos[ad]
+let as_in = @n.xdut.xin1.nsg13_lv_pmos[as]
+let ad_in = @n.xdut.xin1.nsg13_lv_pmos[ad]
 echo "xin1 junction areas as $&as_in ad $&ad_in m2"
 
 * power, decisions alternating every period

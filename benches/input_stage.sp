@@ -23,9 +23,9 @@ cinm inm 0 1p
 x1 vdda 0 inp inm outp outn input_stage
 
 * decision_ff input pair and the wire to it
-* Source and drain at VSS is the pair's largest gate capacitance, while it evaluates.
-xldp 0 outp 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xldn 0 outn 0 0 sg13_lv_nmos w=2u l=1u ng=1
+* Source and drain at VDDA is the pair's largest gate capacitance, while it evaluates.
+xldp vdda outp vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
+xldn vdda outn vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 * wiring: the drawn core's extraction gives 8.6 fF on outp and 8.0 fF on outn, and 3 fF
 * more run to the flip-flop outside the core
 cwp outp 0 12f

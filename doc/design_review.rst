@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - Only the four leaf blocks are drawn and checked. A drawn core that swaps outp and outn between the input stage and its pins gives positive feedback, yet every leaf passes DRC, LVS and its own row, and the loop testbench still uses the hand-written core.
      - high
      - The core is drawn as one cell with its own layout key, checked by DRC and LVS, and its extracted netlist is used in the loop testbench for ``re_hold``.
-     - Not built yet. No block is drawn, so the layout rows stand in the pending list.
+     - ``signoff run signoff/core.toml``: DRC and LVS of the core cell, its unit-current row on the extracted netlist, and the fault that swaps outp and outn in the drawing script, which LVS catches. The loop and start-up testbenches run the extracted core.
    * - D9
      - At zero load with the pull-up 1% stronger, the limit cycle runs down-down-up-up, so "after a down decision" names two phases. Calibration can start after the second down and stop after the first, giving KF = 1.000 against a true 0.990, and a window can then read 312 pA against the 300 pA limit.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - Whole-circuit runs stop with "timestep too small" at clock edges. In the landed CI 9 of 12 corner-load runs and 4 of 8 mismatch samples stopped. The kit's MOS model has no Newton voltage limiting, so an iterate that runs away to tens of volts returns NaN, and every retry of the step starts from that NaN.
      - high
      - The clock ramps are ten 10 ns steps of ten pulse sources in series, so every step of the ramp is a breakpoint and no time step spans an edge. A PWL with a vertex every 10 ns and repeated with r= was tried first, and after a rejected step at its repeat point ngspice evaluated it at 0.4 V instead of 0, which was the cause of the stops. The level-shifter outputs carry the logic's input buffers and their wiring as load.
-     - Every loop, start-up and mismatch run of ``signoff run signoff/jewelo.toml``, one corner at a time in doc/failures.md and the whole CI run.
+     - Every loop, start-up and mismatch run of ``signoff run signoff/jewelo.toml``, one corner at a time in doc/failures.md and the whole CI run. Typical and fast finish. At slow the runs still stop while the sense amplifier regenerates, after three recorded attempts, and those rows are listed as open.
    * - D11
      - With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for the whole circuit, which made every loop run 1.5 times slower.
      - medium
@@ -80,8 +80,8 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - D14
      - The self-biased input stage falls to 0.71 nA at slow, where its output pole with the sense amplifier as load is about 0.5 kHz, a lag of several periods that widens the limit cycle and gave +3.1% of span at slow and 0 nA.
      - high
-     - Gain is traded for bandwidth at every corner, keeping at least 20 dB.
-     - Row ``input_step`` (slow step response within one period) and the input stage gain and common-mode rows at every corner; the stability and estimate rows at slow.
+     - Gain is traded for bandwidth at every corner, keeping at least 20 dB. The outputs are drawn short, since the first drawing put 38 to 43 fF of wiring on them and the pole at slow fell to 3 kHz.
+     - Rows ``input_pole`` and ``input_step`` (slow step response within one period) with the extracted wiring as load, and the input stage gain and common-mode rows at every corner. The stability and estimate rows at slow are open while the slow loop runs stop (D10).
    * - D15
      - At fast and 0 nA the limit cycle spans three unit steps, so the two edges of a fixed-length window add three counts. With one count of Kf the zero-load residual is 312 pA (2.08% of span) against 300 pA, and mismatch sample 8 of the landed CI gave -2.07%.
      - high

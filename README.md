@@ -26,29 +26,30 @@ The loop testbench prints two ripple figures. `ripple_mv` is the limit cycle: RE
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists, simulated in ngspice 45 by `signoff`), from run "full 2026-12-22": `signoff run signoff/jewelo.toml` on the circuits and testbenches of this commit, whose spec check took 1623 s on eight cores. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The core's blocks carry no estimated wire loads any more, since the drawn core is to replace them (see signoff/pending).
+The figures below are from run "full 2026-12-22b": `signoff run signoff/jewelo.toml` on the circuits and testbenches of this commit, whose spec check took 3264 s on eight cores. The loop and start-up testbenches run the extracted core (with decision_ff, the level shifters and the logic's buffers as hand-written netlists); the block rows run the schematic blocks. The model does not exist yet.
 
 | Figure | Limit | typ | fast | slow |
 |---|---|---|---|---|
-| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | 200.08 / 199.99 / 199.92 / 199.90 mV | 200.08 / 200.00 / 199.93 / 199.95 mV | stops |
-| estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | −0.13 / 0.00 / −0.26 / −0.27% | +0.52 / +0.51 / −0.51 / −0.77% | stops |
-| ripple_mv (limit cycle) | 2 mV | 0.62 mV | 0.40 to 0.60 mV | stops |
-| ripple_raw_mv | 5 mV (own) | 0.80 to 0.85 mV | 3.03 to 3.20 mV | stops |
-| p0, n0 (256-cycle calibration) | | 129, 130 | 128, 131 | 131, 128 (0 nA, before its stop) |
-| VDDA power at 0 nA | 35 nW at typ | 21.6 nW | 51.1 nW | |
-| lock_cycles after a supply ramp | 16 | 1 to 4 over the three corners | | |
-| input stage gain, pole, step at 0.2 mV | 20 dB, 5 kHz, 40 us | 25.9 dB, 47.5 kHz, 2.5 us | 22.4 dB, 140 kHz, 0.95 us | 26.6 dB, 7.4 kHz, 15.3 us |
+| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.10 / 200.01 / 199.94 / 199.96 mV | stops (below) |
+| estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | +0.13 / −0.01 / +0.50 / −0.78% | +0.51 / 0.00 / −0.42 / −1.31% | stops |
+| ripple_mv (limit cycle) | 2 mV | 0.62 to 0.63 mV | 0.40 to 0.60 mV | stops |
+| ripple_raw_mv | 5 mV (own) | 0.93 to 0.94 mV | 2.26 to 2.41 mV | stops |
+| p0, n0 (256-cycle calibration) | | 128, 129 | 126, 130 | 129, 127 (before the stop) |
+| VDDA power at 0 nA | 35 nW at typ | 21.9 nW | 52.4 nW | |
+| lock_cycles after a supply ramp | 16 | 1 | 1 | 2 |
+| input stage gain, pole, step at 0.2 mV | 20 dB, 5 kHz, 40 us | 25.9 dB, 42.5 kHz, 2.8 us | 22.4 dB, 161 kHz, 0.83 us | 26.6 dB, 6.5 kHz, 17.5 us |
 | input stage offset, 3 sigma of 30 samples | 10 mV | 3.64 mV | | |
-| pull-down and pull-up unit current | 20 nA ± 2% | 19.9, 19.9 nA | 19.8, 20.2 nA | 19.9, 19.7 nA |
-| pattern dependence of the unit charge | 0.3% | 0.45% | 0.38 to 0.45% over the corners | |
+| decision_ff, 1 mV decision at the input stage's common mode | 10 us | 0.063 us | 0.009 us | 0.56 us |
+| pull-down and pull-up unit current | 20 nA ± 2% | 19.86, 19.87 nA | 19.83, 20.22 nA | 19.90, 19.70 nA |
+| pattern dependence of the unit charge | 0.3% | 0.45% | 0.39% | 0.38% |
 
-Over the eight-sample mismatch run at typical and 0 nA, samples 2 to 8 gave WE − mean RE of 197.68 to 201.48 mV and a residual after calibration of −0.58 to 0.00% of span, with −8.33 to +3.63% uncalibrated beside it. Sample 1 stopped with "timestep too small" at 3.7 us, inside the supply ramp.
+Over the eight-sample mismatch run at typical and 0 nA, six samples gave WE − mean RE of 199.24 to 201.09 mV and a residual after calibration of −0.03 to +0.51% of span, with −4.63 to +5.17% uncalibrated beside it. Samples 3 and 4 stopped with "timestep too small" at the end of a CLK rise (20.78 and 17.30 ms).
 
-Every loop run at the slow corner stops with "timestep too small" 2 to 3.4 us after a CLK rise (at 3.1 to 13.9 ms), where a decision taken at a small overdrive can still be regenerating. Those rows stay in signoff/pending. The stops at typical and fast came from the clock source of the testbench, not from the circuit, and are gone (Design failures).
+Every loop run at the slow corner stops with "timestep too small" while the sense amplifier is deciding, 0.2 to 0.8 us after a CLK rise (5.50, 11.14, 13.02 and 15.02 ms at 0, −5, +10 and +5 nA, and 5.26 and 16.34 ms at −15 and +15 nA, whose stretch rows are therefore unmeasured). ngspice with the kit's PSP model, which has no Newton limiting, stops whenever a time step ends inside a regeneration that outlasts the breakpoints of the clock edge, and at slow every decision does; three recorded attempts did not cure it (Design failures). Those rows stay in signoff/pending with a reason that starts with 'tool:'. What stands in for them is the slow corner of every block row above, the slow start-up run (locked after 2 cycles), and the part of the slow runs before their stops: they calibrated to p0 = 129 and n0 = 127, and the +5 and +10 nA runs held WE − RE at 199.69 to 199.89 mV with a band of 0.77 and 0.59 mV over the first 66 and 11 periods of their windows (the post script's band reading on each waveform up to two periods before its stop).
 
 ## Crossings of the ranges
 
-Each block's shortest testbench was run once outside CI at the crossings that the ranges allow (runs "crossings 2026-12-22", a scratch configuration with its own corners). No block stopped working.
+Each block's shortest testbench was run once outside CI at the crossings that the ranges allow (runs "crossings 2026-12-22", a scratch configuration with its own corners). No block stopped working. The input_stage and decision_ff lines come from the circuit before the drawn core's output wiring was added to the input stage's load and before the sense amplifier got its PMOS input pair; they have not been rerun since.
 
 | Block | fast, 60 °C, 0.45 V | typ, 0.45 V, VDDH 1.32 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
@@ -75,6 +76,8 @@ Set up and run the whole flow, as CI does:
 
 | Target | What it does |
 |---|---|
+| `make layout` | draws the core and runs DRC, LVS, extraction and its own row (`signoff run signoff/core.toml`) |
+| `make layout-figure` | redraws layout/core_layout.png |
 | `make typ` | whole potentiostat at typical and +5 nA; prints the RE voltage and the p and n counts |
 | `make cal` | supplies ramp, reset release and calibration on cal_cap; prints lock_cycles, p0, n0 and KF |
 | `make test` | logic testbench in Icarus and the Python unit tests |
@@ -82,6 +85,14 @@ Set up and run the whole flow, as CI does:
 | `make ci` | `test`, `signoff` and the pending list |
 
 One testbench can be run alone while designing, for example `signoff sim signoff/jewelo.toml sources --corner slow`.
+
+## Drawn core
+
+The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell by `layout/draw_core.py`, a short klayout.db script that places the kit's SG13_dev PCells and joins them with straight wires and vias. The blocks sit in a column on the left, the shared nets run up a spine of Metal4 columns on their right, and the four MIM units of cal_cap lie over the transistors with their VSS bottom plate between them and ccal. The input stage is about 34 um square next to the pins: each PMOS pair is a 2×2 common-centroid block of 7-finger columns between dummies, and its NMOS stacks are one column interleaved ABBAAB. In the sources the four sink stacks sit symmetrically about their reference and feed stacks with a dummy column at each end, and the PMOS diode sits between its four copies, again between dummies.
+
+![Core layout](layout/core_layout.png)
+
+`make layout` draws it and runs `signoff run signoff/core.toml`, which checks DRC and LVS on the core cell, extracts it, and runs one row of our own on the extracted netlist: the pull-down and pull-up unit currents into CE through the measure switch stay within 0.36% (typ), 1.01% (slow) and 0.59% (fast) of 20 nA against 2%. The fault test in that configuration swaps outp and outn between the input stage and the core's pins in the script, and LVS catches it. The core measures 129.5 × 124.2 um (16,077 um²), and extraction gives 8.6 fF on outp and 8.0 fF on outn. The loop and start-up testbenches run the extracted core, so their figures below come from the layout; the block testbenches run the schematic blocks, the input stage with the extracted output wiring as its load.
 
 ## Layout of the repository
 
@@ -91,7 +102,8 @@ One testbench can be run alone while designing, for example `signoff sim signoff
 | rtl/ | the logic in SystemVerilog: jewelo_logic, jewelo_lock, jewelo_divider |
 | benches/ | ngspice testbenches, the d_cosim wrapper (benches/cosim) and the loop testbench's post script |
 | tests/ | the Icarus logic testbench and the Python unit tests |
-| signoff/ | jewelo.toml, the locked limits jewelo.limits.toml and the pending list |
+| layout/ | the klayout.db script that draws the core (draw_core.py, with its helpers in drawing.py) and the plot of it |
+| signoff/ | jewelo.toml and core.toml, the locked limits jewelo.limits.toml and core.limits.toml, and the pending list |
 | doc/ | design review table and design failures |
 
 ## Simulation cost
