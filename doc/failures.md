@@ -91,3 +91,6 @@ Three attempts were recorded, each judged by full-length runs at slow and −5, 
 3. Before the clock was rebuilt, extra breakpoints every 100 ns for 4 us after each CLK rise let slow 0 and +10 nA finish, but −5 nA stopped 4.7 us after a rise, beyond the breakpoints.
 
 So ngspice with the kit's PSP model stops whenever a time step ends inside a regeneration that is slower than the breakpoints around the clock edge, and at slow every decision is. The slow rows that need a loop run stay in signoff/pending with a reason that starts with 'tool:'. The slow corner of each block is signed off by its own testbench.
+
+## CI printed zero core-seconds
+.ci/run read `times` through a process substitution, which runs it in a subshell with no children of its own, so the clean-clone run "CI 2026-12-22b" printed 0 + 0 core-seconds after 3275 s. `times` now writes to a file from the script's own shell, and CI fails if that line cannot be read.
