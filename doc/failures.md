@@ -90,6 +90,8 @@ Three attempts were recorded, each judged by full-length runs at slow and −5, 
 2. The PMOS-input sense amplifier above, which decides ten times faster at slow. All four runs stopped, 0.2 to 0.8 us after a CLK rise (5.50, 11.14, 13.02 and 15.02 ms), again during the regeneration, with steps of 10 to 57 ns before the one that failed. Each had calibrated (KF = 1.0157 at +5 nA) before it stopped. The change stays, since it is what the block plan asks for and it is faster at every corner.
 3. Before the clock was rebuilt, extra breakpoints every 100 ns for 4 us after each CLK rise let slow 0 and +10 nA finish, but −5 nA stopped 4.7 us after a rise, beyond the breakpoints.
 
+With the PMOS sense amplifier two of the eight typical mismatch samples stop as well, at the end of a CLK rise (samples 3 and 4, at 20.78 and 17.30 ms, in run "full 2026-12-22b" and again in CI). The repro of sample 4 (its deck rerun with more nodes saved) stopped at the same time point: the flip-flop's inputs were 5 mV apart, o2 was regenerating and the clock level shifter's latch was flipping in the same 40 ns, with time steps of only 1 to 4.5 ns, so there the step size was not the cause. No attempt has been made on these two yet.
+
 So ngspice with the kit's PSP model stops whenever a time step ends inside a regeneration that is slower than the breakpoints around the clock edge, and at slow every decision is. The slow rows that need a loop run stay in signoff/pending with a reason that starts with 'tool:'. The slow corner of each block is signed off by its own testbench.
 
 ## CI printed zero core-seconds
