@@ -92,7 +92,7 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 ![Core layout](layout/core_layout.png)
 
-`make layout` draws it and runs `signoff run signoff/core.toml`, which checks DRC and LVS on the core cell, extracts it, and runs one row of our own on the extracted netlist: the pull-down and pull-up unit currents into CE through the measure switch stay within 0.36% (typ), 1.01% (slow) and 0.59% (fast) of 20 nA against 2%. The fault test in that configuration swaps outp and outn between the input stage and the core's pins in the script, and LVS catches it. The core measures 129.5 × 124.2 um (16,077 um²), and extraction gives 8.6 fF on outp and 8.0 fF on outn. The loop and start-up testbenches run the extracted core, so their figures below come from the layout; the block testbenches run the schematic blocks, the input stage with the extracted output wiring as its load.
+`make layout` draws it and runs `signoff run signoff/core.toml`, which checks DRC and LVS on the core cell, extracts it, and runs one row of our own on the extracted netlist. In run "CI 2026-12-22b" the pull-down and pull-up unit currents into CE through the measure switch stay within 0.36% (typ), 1.01% (slow) and 0.59% (fast) of 20 nA against 2%. The fault test in that configuration swaps outp and outn between the input stage and the core's pins in the script, and LVS catches it. The core measures 129.5 × 124.2 um (16,077 um²) and carries 856 fF of extracted wiring in all, 8.6 fF of it on outp and 8.0 fF on outn (the sum of the extracted capacitors on each net). The loop and start-up testbenches run the extracted core, so their figures below come from the layout; the block testbenches run the schematic blocks, the input stage with the extracted output wiring as its load.
 
 ## Layout of the repository
 
