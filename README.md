@@ -108,4 +108,4 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 ## Simulation cost
 
-The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22b", with eight runs sharing the eight cores, one period cost 1.80 to 2.48 core-seconds at typical and fast, against a budget of 0.3, and the spec check took 3264 s. Run alone at typical and +5 nA ("cost 2026-12-22"), a period cost 1.27 core-seconds with the schematic core and 1.91 with the extracted one (the second run shared the machine with CI for its last minutes): the 362 wiring capacitors of the extracted core couple nodes that the schematic kept apart. The time goes to the 200 ns after each clock edge, where the clock path, the sense amplifier, three level shifters and the switching sources all move; the whole-circuit testbenches use the default 10 fC charge tolerance, which took 23% off a period without changing the counts. CI's own time and core-seconds are printed at its end. The clean-clone CI run of the commit that brought the PMOS sense amplifier (run "CI 2026-12-22b") took 3275 s on this eight-core machine, 3237 s of it in the spec check of signoff/jewelo.toml. Its core-seconds line read 0 + 0, because .ci/run called `times` in a subshell, which has no children; it now writes them from its own shell and fails when it cannot read them.
+The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22b", with eight runs sharing the eight cores, one period cost 1.80 to 2.48 core-seconds at typical and fast, against a budget of 0.3, and the spec check took 3264 s. Run alone at typical and +5 nA ("cost 2026-12-22"), a period cost 1.27 core-seconds with the schematic core and 1.91 with the extracted one (the second run shared the machine with CI for its last minutes): the 362 wiring capacitors of the extracted core couple nodes that the schematic kept apart. The time goes to the 200 ns after each clock edge, where the clock path, the sense amplifier, three level shifters and the switching sources all move; the whole-circuit testbenches use the default 10 fC charge tolerance, which took 23% off a period without changing the counts. CI's own time and core-seconds are printed at its end. The clean-clone CI run of the commit that brought the PMOS sense amplifier (run "CI 2026-12-22b") took 3275 s on this eight-core machine, 3237 s of it in the spec check of signoff/jewelo.toml. Its core-seconds line read 0 + 0, because .ci/run called `times` in a subshell, which has no children; it now writes them from its own shell and fails when it cannot read them. The next clean-clone run ("CI 2026-12-22c") took 2396 s and 17,134 + 52 core-seconds (user + system), over the 12,000 budgeted for a 2-core machine.
