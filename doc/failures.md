@@ -74,20 +74,20 @@ A window of exactly WIN_CYCLES periods could end anywhere in a limit-cycle band 
 
 
 ## Drawn wiring on the input stage outputs
-The first drawing of the core put the 14 fingers of each input PMOS side by side in one 98 um row, ABBA interleaved, so outp and outn each ran a 103 um Metal3 track over the row, three more tracks over the other rows and a 44 um Metal4 column to the pins. Extraction gave 38 fF on outp and 43 fF on outn, where the schematic had assumed 4 fF. With that load the input stage's pole at slow fell to 2.97 kHz against 5 kHz, and its step response to 37.5 us (42.8 us in the worst mismatch sample) against one 40 us period. Magic's IHP deck gives about 0.065 fF/um of fringe to substrate on a Metal3 wire before any coupling, so only length helps. The stage is now drawn about 34 um square: each PMOS pair as a 2×2 common-centroid block of stacked 7-finger columns between dummies, the NMOS stacks as one interleaved column, and the outputs running straight down on Metal2 to their pins with no spine column. Extraction gives 8.6 fF on outp and 8.0 fF on outn, and the input stage testbench now carries those plus 3 fF to the flip-flop: 6.25 kHz and 18 us at slow.
+The first drawing of the core put the 14 fingers of each input PMOS side by side in one 98 um row, ABBA interleaved, so outp and outn each ran a 103 um Metal3 track over the row, three more tracks over the other rows and a 44 um Metal4 column to the pins. Extraction gave 38 fF on outp and 43 fF on outn, where the schematic had assumed 4 fF. With that load the input stage's pole at slow fell to 2.97 kHz against 5 kHz, and its step response to 37.5 us (42.8 us in the worst mismatch sample) against one 40 us period. Magic's IHP deck gives about 0.065 fF/um of fringe to substrate on a Metal3 wire before any coupling, so only length helps. The stage is now drawn about 34 um square: each PMOS pair as a 2×2 common-centroid block of stacked 7-finger columns between dummies, the NMOS stacks as one interleaved column, and the outputs running straight down on Metal2 to their pins with no spine column. Extraction gives 8.6 fF on outp and 8.0 fF on outn, and the input stage testbench now carries those plus 3 fF to the flip-flop: 6.47 kHz and 17.5 us at slow in run "full 2026-12-22b" (schematic input stage with the extracted wiring as load).
 
 The same drawing first ran ibias in the spine column next to dn, which coupled 21 fF into it, and every dn edge moved the bias by 2 mV. ibias now takes the outer column with VSS beside it.
 
 ## Sense amplifier tested at mid-rail, run at 0.12 V
-The decision flip-flop had an NMOS input pair, chosen because at mid-rail an NMOS carries far more current than a PMOS in this kit, and its testbench drove it at VDDA/2. The input stage holds its outputs about 0.33 V below VDDA, 0.12 V at slow, where the NMOS pair has 0.12 V of gate drive. At slow and that common mode a 1 mV decision took 5.3 us instead of 0.4 us. The sense amplifier now has a PMOS input pair, as the plan of the blocks had it, with about 0.3 V of gate drive there, and its testbench runs at VDDA − 0.33 V: 1 mV decides in 0.56 us at slow, 0.063 us at typical and 0.009 us at fast. The SR latch is a NAND latch, since the PMOS sense amplifier rests with both outputs low.
+The decision flip-flop had an NMOS input pair, chosen because at mid-rail an NMOS carries far more current than a PMOS in this kit, and its testbench drove it at VDDA/2. The input stage holds its outputs about 0.33 V below VDDA, 0.12 V at slow, where the NMOS pair has 0.12 V of gate drive. At slow and that common mode a 1 mV decision took 5.3 us instead of 0.4 us. The sense amplifier now has a PMOS input pair, as the plan of the blocks had it, with about 0.3 V of gate drive there, and its testbench runs at VDDA − 0.33 V: 1 mV decides in 0.56 us at slow, 0.063 us at typical and 0.009 us at fast (run "full 2026-12-22b", schematic). The SR latch is a NAND latch, since the PMOS sense amplifier rests with both outputs low.
 
 ## Slow-corner runs stop during a decision
 Every loop run at slow stops with "timestep too small" while the sense amplifier is still deciding after a CLK rise, with the clock of ten pulse sources that cured typical and fast (see above). A waveform of one stop on the extracted core (0 nA, stopped at 0.501 ms, repeatable in 33 s) shows the flip-flop's inputs at 0.04 and 0.16 V, one side of the NMOS pair off, o2 falling over 0.8 us and the time step grown to 135 ns. On a copy of the kit model that prints the terminal voltages of every evaluation beyond 3 V (compiled outside the project; signoff loads the kit's own model, and the copy follows another trajectory), the first iterate that ran away held x2, the node between the input device and the cross-coupled device, at −9.45 V. That node floats while the device on each side of it is nearly off, and at slow that lasts for microseconds, so a Newton step across the end of the regeneration has nothing to hold it. On typical and fast corners the decision ends within the small steps that follow the clock's breakpoints.
 
 Three attempts were recorded, each judged by full-length runs at slow and −5, 0, +5 and +10 nA on the extracted core:
 
-1. A 10 fF MIM capacitor on x1 and x2, which should have held them over a step. All four runs stopped (at 4.03 ms, 23.8 us, 1.46 ms and 13.87 ms). The 23.8 us stop, repeatable in 5 s, came 3.5 us after a CLK rise with steps of 0.5 to 0.6 us while o2 fell and the SR latch was about to flip. The capacitors are not in the design.
-2. The PMOS-input sense amplifier above, which decides ten times faster at slow. All four runs stopped, 0.2 to 0.8 us after a CLK rise (5.50, 11.14, 13.02 and 15.02 ms), again during the regeneration, with steps of 10 to 57 ns before the one that failed. Each had calibrated (KF = 1.0157 at +5 nA) before it stopped. The change stays, since it is what the block plan asks for and it is faster at every corner.
+1. A 10 fF MIM capacitor on x1 and x2, which should have held them over a step. All four runs stopped (scratch runs with `signoff sim ... loop --corner slow`) (at 4.03 ms, 23.8 us, 1.46 ms and 13.87 ms). The 23.8 us stop, repeatable in 5 s, came 3.5 us after a CLK rise with steps of 0.5 to 0.6 us while o2 fell and the SR latch was about to flip. The capacitors are not in the design.
+2. The PMOS-input sense amplifier above, which decides ten times faster at slow. All four runs stopped (run "full 2026-12-22b" and again in CI), 0.2 to 0.8 us after a CLK rise (5.50, 11.14, 13.02 and 15.02 ms), again during the regeneration, with steps of 10 to 57 ns before the one that failed. Each had calibrated (KF = 1.0157 at +5 nA) before it stopped. The change stays, since it is what the block plan asks for and it is faster at every corner.
 3. Before the clock was rebuilt, extra breakpoints every 100 ns for 4 us after each CLK rise let slow 0 and +10 nA finish, but −5 nA stopped 4.7 us after a rise, beyond the breakpoints.
 
 With the PMOS sense amplifier two of the eight typical mismatch samples stop as well, at the end of a CLK rise (samples 3 and 4, at 20.78 and 17.30 ms, in run "full 2026-12-22b" and again in CI). The repro of sample 4 (its deck rerun with more nodes saved) stopped at the same time point: the flip-flop's inputs were 5 mV apart, o2 was regenerating and the clock level shifter's latch was flipping in the same 40 ns, with time steps of only 1 to 4.5 ns, so there the step size was not the cause. No attempt has been made on these two yet.
