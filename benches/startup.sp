@@ -10,7 +10,9 @@ Jewelo start-up: supplies ramp from 0, reset release, calibration on cal_cap
 * The whole circuit's figures rest on the pC charges of the cell and cal_cap, so the
 * ngspice default charge tolerance serves; the block testbenches keep 1 fC. At typical
 * +5 nA it gave the same counts and IEST as 1 fC, and 23% less time per period.
-.options chgtol=1e-14
+* The same holds for the relative tolerance: 1e-3 instead of the blocks' 1e-4 takes
+* 40% of the time points out of each period, most of them at the clock edges.
+.options chgtol=1e-14 reltol=1e-3
 
 .save v(xpot.dn) v(vdda)
 .tran 1u {tstop}

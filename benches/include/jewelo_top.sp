@@ -5,9 +5,31 @@
 .include ../../cells/potentiostat.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies from 0, reset held until t_release
-vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
-vddh vddh 0 pwl(0 0 {t_ramp_h} {vddh})
+* supplies from 0 in forty straight steps, reset held until t_release
+* Every vertex is a breakpoint. With a single ramp the step grew to 0.7 us while the
+* latches came alive, and at slow a Newton step across one of them ended the run.
+vdda vdda 0 pwl(0 0
++ {1*t_ramp/40} {1*vdd/40} {2*t_ramp/40} {2*vdd/40} {3*t_ramp/40} {3*vdd/40} {4*t_ramp/40} {4*vdd/40}
++ {5*t_ramp/40} {5*vdd/40} {6*t_ramp/40} {6*vdd/40} {7*t_ramp/40} {7*vdd/40} {8*t_ramp/40} {8*vdd/40}
++ {9*t_ramp/40} {9*vdd/40} {10*t_ramp/40} {10*vdd/40} {11*t_ramp/40} {11*vdd/40} {12*t_ramp/40} {12*vdd/40}
++ {13*t_ramp/40} {13*vdd/40} {14*t_ramp/40} {14*vdd/40} {15*t_ramp/40} {15*vdd/40} {16*t_ramp/40} {16*vdd/40}
++ {17*t_ramp/40} {17*vdd/40} {18*t_ramp/40} {18*vdd/40} {19*t_ramp/40} {19*vdd/40} {20*t_ramp/40} {20*vdd/40}
++ {21*t_ramp/40} {21*vdd/40} {22*t_ramp/40} {22*vdd/40} {23*t_ramp/40} {23*vdd/40} {24*t_ramp/40} {24*vdd/40}
++ {25*t_ramp/40} {25*vdd/40} {26*t_ramp/40} {26*vdd/40} {27*t_ramp/40} {27*vdd/40} {28*t_ramp/40} {28*vdd/40}
++ {29*t_ramp/40} {29*vdd/40} {30*t_ramp/40} {30*vdd/40} {31*t_ramp/40} {31*vdd/40} {32*t_ramp/40} {32*vdd/40}
++ {33*t_ramp/40} {33*vdd/40} {34*t_ramp/40} {34*vdd/40} {35*t_ramp/40} {35*vdd/40} {36*t_ramp/40} {36*vdd/40}
++ {37*t_ramp/40} {37*vdd/40} {38*t_ramp/40} {38*vdd/40} {39*t_ramp/40} {39*vdd/40} {40*t_ramp/40} {40*vdd/40})
+vddh vddh 0 pwl(0 0
++ {1*t_ramp_h/40} {1*vddh/40} {2*t_ramp_h/40} {2*vddh/40} {3*t_ramp_h/40} {3*vddh/40} {4*t_ramp_h/40} {4*vddh/40}
++ {5*t_ramp_h/40} {5*vddh/40} {6*t_ramp_h/40} {6*vddh/40} {7*t_ramp_h/40} {7*vddh/40} {8*t_ramp_h/40} {8*vddh/40}
++ {9*t_ramp_h/40} {9*vddh/40} {10*t_ramp_h/40} {10*vddh/40} {11*t_ramp_h/40} {11*vddh/40} {12*t_ramp_h/40} {12*vddh/40}
++ {13*t_ramp_h/40} {13*vddh/40} {14*t_ramp_h/40} {14*vddh/40} {15*t_ramp_h/40} {15*vddh/40} {16*t_ramp_h/40} {16*vddh/40}
++ {17*t_ramp_h/40} {17*vddh/40} {18*t_ramp_h/40} {18*vddh/40} {19*t_ramp_h/40} {19*vddh/40} {20*t_ramp_h/40} {20*vddh/40}
++ {21*t_ramp_h/40} {21*vddh/40} {22*t_ramp_h/40} {22*vddh/40} {23*t_ramp_h/40} {23*vddh/40} {24*t_ramp_h/40} {24*vddh/40}
++ {25*t_ramp_h/40} {25*vddh/40} {26*t_ramp_h/40} {26*vddh/40} {27*t_ramp_h/40} {27*vddh/40} {28*t_ramp_h/40} {28*vddh/40}
++ {29*t_ramp_h/40} {29*vddh/40} {30*t_ramp_h/40} {30*vddh/40} {31*t_ramp_h/40} {31*vddh/40} {32*t_ramp_h/40} {32*vddh/40}
++ {33*t_ramp_h/40} {33*vddh/40} {34*t_ramp_h/40} {34*vddh/40} {35*t_ramp_h/40} {35*vddh/40} {36*t_ramp_h/40} {36*vddh/40}
++ {37*t_ramp_h/40} {37*vddh/40} {38*t_ramp_h/40} {38*vddh/40} {39*t_ramp_h/40} {39*vddh/40} {40*t_ramp_h/40} {40*vddh/40})
 vrst rst_a 0 pwl(0 0 {t_release} 0 {t_release+100n} {vddh})
 
 * set point, bias reference and clock, each through a source impedance
@@ -36,6 +58,22 @@ vclk7 clk_7 clk_6 pulse(0 {vdd/10} {t_rise+70n} 10n 10n {period/2-10n} {period})
 vclk8 clk_8 clk_7 pulse(0 {vdd/10} {t_rise+80n} 10n 10n {period/2-10n} {period})
 vclk9 clk_s clk_8 pulse(0 {vdd/10} {t_rise+90n} 10n 10n {period/2-10n} {period})
 rclk clk_s clk 10k
+
+* breakpoints through the decision
+* Zero-volt pulses in series put a breakpoint every 50 ns from the end of each CLK rise
+* to 1.1 us after it, while the sense amplifier and the level shifters settle. They
+* carry no signal and cost next to nothing, since the steps there are short anyway.
+vdecide0 decide_1 0 pulse(0 0 {t_rise+100n} 50n 50n 0 {period})
+vdecide1 decide_2 decide_1 pulse(0 0 {t_rise+200n} 50n 50n 0 {period})
+vdecide2 decide_3 decide_2 pulse(0 0 {t_rise+300n} 50n 50n 0 {period})
+vdecide3 decide_4 decide_3 pulse(0 0 {t_rise+400n} 50n 50n 0 {period})
+vdecide4 decide_5 decide_4 pulse(0 0 {t_rise+500n} 50n 50n 0 {period})
+vdecide5 decide_6 decide_5 pulse(0 0 {t_rise+600n} 50n 50n 0 {period})
+vdecide6 decide_7 decide_6 pulse(0 0 {t_rise+700n} 50n 50n 0 {period})
+vdecide7 decide_8 decide_7 pulse(0 0 {t_rise+800n} 50n 50n 0 {period})
+vdecide8 decide_9 decide_8 pulse(0 0 {t_rise+900n} 50n 50n 0 {period})
+vdecide9 decide_end decide_9 pulse(0 0 {t_rise+1000n} 50n 50n 0 {period})
+rdecide decide_end 0 1k
 
 * Randles cell: WE held at 0.4 V, double layer at equilibrium (RE 0.2 V). The faradaic
 * source turns on when the loop connects the cell, since the reaction needs the potential.

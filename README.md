@@ -26,16 +26,16 @@ The loop testbench prints two ripple figures. `ripple_mv` is the limit cycle: RE
 
 ## Results
 
-The figures below are from run "full 2026-12-22b": `signoff run signoff/jewelo.toml` on the circuits and testbenches of this commit, whose spec check took 3264 s on eight cores. The loop and start-up testbenches run the extracted core (with decision_ff, the level shifters and the logic's buffers as hand-written netlists); the block rows run the schematic blocks. The model does not exist yet.
+The figures below are from run "full 2026-12-22c": `signoff run signoff/jewelo.toml` on the circuits and testbenches of this commit, whose spec check took 1545 s on eight cores. The loop and start-up testbenches run the extracted core (with decision_ff, the level shifters and the logic's buffers as hand-written netlists); the block rows run the schematic blocks. The model does not exist yet.
 
 | Figure | Limit | typ | fast | slow |
 |---|---|---|---|---|
-| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.10 / 200.01 / 199.94 / 199.96 mV | stops (below) |
-| estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | +0.13 / −0.01 / +0.50 / −0.78% | +0.51 / 0.00 / −0.42 / −1.31% | stops |
-| ripple_mv (limit cycle) | 2 mV | 0.62 to 0.63 mV | 0.40 to 0.60 mV | stops |
-| ripple_raw_mv | 5 mV (own) | 0.93 to 0.94 mV | 2.26 to 2.41 mV | stops |
-| p0, n0 (256-cycle calibration) | | 128, 129 | 126, 130 | 129, 127 (before the stop) |
-| VDDA power at 0 nA | 35 nW at typ | 21.9 nW | 52.4 nW | |
+| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | 200.09 / 200.01 / 199.93 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | stops (below) |
+| estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | +0.13 / 0.00 / +0.39 / −0.01% | +0.51 / 0.00 / −0.42 / −1.31% | stops |
+| ripple_mv (limit cycle) | 2 mV | 0.63 to 0.64 mV | 0.40 to 0.60 mV | stops |
+| ripple_raw_mv | 5 mV (own) | 0.89 mV | 2.06 to 2.22 mV | stops |
+| p0, n0 (256-cycle calibration) | | 130, 131 | 126, 130 | 131, 130 (before the stop) |
+| VDDA power at 0 nA | 35 nW at typ | 21.9 nW | 52.5 nW | |
 | lock_cycles after a supply ramp | 16 | 1 | 1 | 2 |
 | input stage gain, pole, step at 0.2 mV | 20 dB, 5 kHz, 40 us | 25.9 dB, 42.5 kHz, 2.8 us | 22.4 dB, 161 kHz, 0.83 us | 26.6 dB, 6.5 kHz, 17.5 us |
 | input stage offset, 3 sigma of 30 samples | 10 mV | 3.64 mV | | |
@@ -43,18 +43,18 @@ The figures below are from run "full 2026-12-22b": `signoff run signoff/jewelo.t
 | pull-down and pull-up unit current | 20 nA ± 2% | 19.86, 19.87 nA | 19.83, 20.22 nA | 19.90, 19.70 nA |
 | pattern dependence of the unit charge | 0.3% | 0.45% | 0.39% | 0.38% |
 
-Over the eight-sample mismatch run at typical and 0 nA, six samples gave WE − mean RE of 199.24 to 201.09 mV and a residual after calibration of −0.03 to +0.51% of span, with −4.63 to +5.17% uncalibrated beside it. Samples 3 and 4 stopped with "timestep too small" at the end of a CLK rise (20.78 and 17.30 ms).
+Over the eight-sample mismatch run at typical and 0 nA, seven samples gave WE − mean RE of 198.13 to 200.85 mV and a residual after calibration of −0.03 to +0.51% of span, with −4.63 to +5.21% uncalibrated beside it. Sample 5 stopped with "timestep too small" 12 ns after the end of a CLK rise (19.14 ms). Which sample stops has changed with every change of the testbench, none of which touched the circuit: samples 3 and 4 in run "full 2026-12-22b", sample 8 with the looser tolerance below, sample 5 now.
 
-Every loop run at the slow corner stops with "timestep too small" while the sense amplifier is deciding, 0.2 to 0.8 us after a CLK rise (5.50, 11.14, 13.02 and 15.02 ms at 0, −5, +10 and +5 nA, and 5.26 and 16.34 ms at −15 and +15 nA, whose stretch rows are therefore unmeasured). ngspice with the kit's PSP model, which has no Newton limiting, stops whenever a time step ends inside a regeneration that outlasts the breakpoints of the clock edge, and at slow every decision does; three recorded attempts did not cure it (Design failures). Those rows stay in signoff/pending with a reason that starts with 'tool:'. What stands in for them is the slow corner of every block row above, the slow start-up run (locked after 2 cycles), and the part of the slow runs before their stops: they calibrated to p0 = 129 and n0 = 127, and the +5 and +10 nA runs held WE − RE at 199.69 to 199.89 mV with a band of 0.77 and 0.59 mV over the first 66 and 11 periods of their windows (the post script's band reading on each waveform up to two periods before its stop).
+Every loop run at the slow corner stops with "timestep too small" while the sense amplifier is deciding, 0.29 to 0.63 us after a CLK rise (3.26, 12.30, 13.94 and 18.70 ms at 0, −5, +5 and +10 nA, and 6.90 and 18.94 ms at −15 and +15 nA, whose stretch rows are therefore unmeasured). ngspice with the kit's PSP model, which has no Newton limiting, stops when a Newton step runs away during a regeneration, and at slow the decisions take long enough that one in a few hundred does; four recorded attempts did not cure it (Design failures). Those rows stay in signoff/pending with a reason that starts with 'tool:'. What stands in for them is the slow corner of every block row above, the slow start-up run (locked after 2 cycles), and the part of the slow runs before their stops: they calibrated to p0 = 131 and n0 = 130, and the +5, +10 and +15 nA runs held WE − RE at 199.81 to 199.92 mV with a band of 0.75 to 0.90 mV (0.81 to 0.95 mV raw) over the first 35, 155 and 149 periods of their windows (the post script's band reading on each waveform up to two periods before its stop).
 
 ## Crossings of the ranges
 
-Each block's shortest testbench was run once outside CI at the crossings that the ranges allow (runs "crossings 2026-12-22", a scratch configuration with its own corners). No block stopped working. The input_stage and decision_ff lines come from the circuit before the drawn core's output wiring was added to the input stage's load and before the sense amplifier got its PMOS input pair; they have not been rerun since.
+Each block's shortest testbench was run once outside CI at the crossings that the ranges allow, from a scratch configuration with its own corners, and no block stopped working. The level_shifter, sources and cal_switches lines come from run "crossings 2026-12-22". The input_stage and decision_ff lines come from run "crossings 2026-12-22b", made after the drawn core's output wiring was added to the input stage's load and the sense amplifier got its PMOS input pair (`signoff sim` of each bench at each crossing, schematic, no mismatch samples).
 
 | Block | fast, 60 °C, 0.45 V | typ, 0.45 V, VDDH 1.32 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
-| input_stage: gain, pole, step | 20.8 dB, 174 kHz, 0.79 us | 24.0 dB, 55.4 kHz, 2.17 us | 26.6 dB, 7.41 kHz, 15.3 us | 22.4 dB, 140 kHz, 0.95 us |
-| decision_ff: decision time, edge shift | 0.013 us, 0 | 0.066 us, 0 | 0.402 us, 0 | 0.0032 us, 0 |
+| input_stage: gain, pole, step | 20.8 dB, 162 kHz, 0.83 us | 24.0 dB, 47.9 kHz, 2.48 us | 26.6 dB, 6.47 kHz, 17.5 us | 22.4 dB, 161 kHz, 0.83 us |
+| decision_ff: decision time, edge shift | 0.016 us, 0 | 0.081 us, 0 | 0.556 us, 0 | 0.0087 us, 0 |
 | level_shifter: rise, fall, duty error | 0.024, 0.060 us, 0.09% | 0.040, 0.080 us, 0.10% | 0.052, 0.132 us, 0.20% | 0.008, 0.046 us, 0.10% |
 | sources: pull-down, pull-up, pattern | 19.84, 20.04 nA, 0.21% | 19.85, 19.82 nA, 0.37% | 19.90, 19.70 nA, 0.38% | 19.83, 20.22 nA, 0.39% |
 | cal_switches: drop, leakage | 0.069 mV, 1.96 pA | 0.068 mV, 0.22 pA | 0.153 mV, 0.03 pA | 0.069 mV, 1.99 pA |
@@ -108,4 +108,6 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 ## Simulation cost
 
-The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22b", with eight runs sharing the eight cores, one period cost 1.80 to 2.48 core-seconds at typical and fast, against a budget of 0.3, and the spec check took 3264 s. Run alone at typical and +5 nA ("cost 2026-12-22"), a period cost 1.27 core-seconds with the schematic core and 1.91 with the extracted one (the second run shared the machine with CI for its last minutes): the 362 wiring capacitors of the extracted core couple nodes that the schematic kept apart. The time goes to the 200 ns after each clock edge, where the clock path, the sense amplifier, three level shifters and the switching sources all move; the whole-circuit testbenches use the default 10 fC charge tolerance, which took 23% off a period without changing the counts. CI's own time and core-seconds are printed at its end. The clean-clone CI run of the commit that brought the PMOS sense amplifier (run "CI 2026-12-22b") took 3275 s on this eight-core machine, 3237 s of it in the spec check of signoff/jewelo.toml. Its core-seconds line read 0 + 0, because .ci/run called `times` in a subshell, which has no children; it now writes them from its own shell and fails when it cannot read them. The next clean-clone run ("CI 2026-12-22c") took 2396 s and 17,134 + 52 core-seconds (user + system), over the 12,000 budgeted for a 2-core machine.
+The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22c", with eight runs sharing the eight cores, one period cost 0.84 to 1.00 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1556 s and 10,844 core-seconds. That is 40% less than before the whole-circuit testbenches moved from the blocks' relative tolerance of 1e-4 to 1e-3 (1.80 to 2.48 core-seconds a period in run "full 2026-12-22b"), and Design failures has the measurement. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation. The extracted core has 167 transistors where the schematic has 83, since every finger and every dummy is a device of its own, and the 54 dummies alone take a fifth of the evaluation time.
+
+CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-22c", before the tolerance change, took 2396 s and 17,134 + 52 core-seconds (user + system), over the 12,000 budgeted for a 2-core machine.

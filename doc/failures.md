@@ -81,6 +81,14 @@ The same drawing first ran ibias in the spine column next to dn, which coupled 2
 ## Sense amplifier tested at mid-rail, run at 0.12 V
 The decision flip-flop had an NMOS input pair, chosen because at mid-rail an NMOS carries far more current than a PMOS in this kit, and its testbench drove it at VDDA/2. The input stage holds its outputs about 0.33 V below VDDA, 0.12 V at slow, where the NMOS pair has 0.12 V of gate drive. At slow and that common mode a 1 mV decision took 5.3 us instead of 0.4 us. The sense amplifier now has a PMOS input pair, as the plan of the blocks had it, with about 0.3 V of gate drive there, and its testbench runs at VDDA − 0.33 V: 1 mV decides in 0.56 us at slow, 0.063 us at typical and 0.009 us at fast (run "full 2026-12-22b", schematic). The SR latch is a NAND latch, since the PMOS sense amplifier rests with both outputs low.
 
+## Loop period cost at a relative tolerance of 1e-4
+With the extracted core a loop period cost 1.43 core-seconds alone at typical and +5 nA, and 1.8 to 2.5 with eight runs sharing the cores. `rusage all` over the first 150 periods of that run showed 393 time points a period, 21% of them rejected, 3.6 Newton iterations a point and 93% of the time in device evaluation. A histogram of the time points over the clock phase put about 255 of the 304 points of a settled period within 0.3 us of the two CLK edges. Four changes were measured on scratch copies of the run's deck, over its first 62 periods (2.5 ms), or 150 for the dummies. A clock of four 25 ns steps or one 100 ns ramp instead of ten 10 ns steps cut the points by 14% and 19% but not the time (−3% and +4%), a largest step of 4 us changed nothing, and removing the 54 dummy transistors of the extracted core (all four terminals on one rail) took 21% off the time but is no option, since the matching needs them. A relative tolerance of 1e-3 instead of 1e-4 left 190 points a period, 10% of them rejected, and took 40% off the time.
+
+The loop and start-up testbenches now set reltol=1e-3; the block testbenches keep 1e-4. The full-length runs kept their counts and figures within the limit cycle's own spread. At typical and +5 nA (run "typ +5 nA 2026-12-22b" at 1e-4 against run "tolerance 2026-12-22", the whole sign-off with only the tolerance changed) p0 and n0 stayed 128 and 129, n_count moved from 163 to 161 and the estimate error from +0.50% to −0.27% of span, WE − RE stayed 199.94 mV, ripple_mv moved from 0.625 to 0.639 mV and ripple_raw_mv from 0.93 to 0.89 mV. One period now costs 0.84 to 1.00 core-seconds with eight runs sharing (run "full 2026-12-22c"), still above the 0.3 budgeted.
+
+## Slow runs stopped while the supplies ramped
+In run "tolerance 2026-12-22" the slow runs at 0 and +5 nA stopped 6.4 and 6.9 us into the 10 us supply ramp. The repro (1.8 s) showed the steps grown to 0.3 to 0.7 us while the latches came alive (the clock inverters of decision_ff and the level shifters' internal nodes were all moving), with a single straight PWL segment and so no breakpoint in the ramp. The supplies now ramp in forty straight steps, each vertex a breakpoint, and the repro ran through the ramp and on to 12.34 ms, where it stopped during a decision like the other slow runs (below).
+
 ## Slow-corner runs stop during a decision
 Every loop run at slow stops with "timestep too small" while the sense amplifier is still deciding after a CLK rise, with the clock of ten pulse sources that cured typical and fast (see above). A waveform of one stop on the extracted core (0 nA, stopped at 0.501 ms, repeatable in 33 s) shows the flip-flop's inputs at 0.04 and 0.16 V, one side of the NMOS pair off, o2 falling over 0.8 us and the time step grown to 135 ns. On a copy of the kit model that prints the terminal voltages of every evaluation beyond 3 V (compiled outside the project; signoff loads the kit's own model, and the copy follows another trajectory), the first iterate that ran away held x2, the node between the input device and the cross-coupled device, at −9.45 V. That node floats while the device on each side of it is nearly off, and at slow that lasts for microseconds, so a Newton step across the end of the regeneration has nothing to hold it. On typical and fast corners the decision ends within the small steps that follow the clock's breakpoints.
 
@@ -89,8 +97,15 @@ Three attempts were recorded, each judged by full-length runs at slow and −5, 
 1. A 10 fF MIM capacitor on x1 and x2, which should have held them over a step. All four runs stopped (scratch runs with `signoff sim ... loop --corner slow`) (at 4.03 ms, 23.8 us, 1.46 ms and 13.87 ms). The 23.8 us stop, repeatable in 5 s, came 3.5 us after a CLK rise with steps of 0.5 to 0.6 us while o2 fell and the SR latch was about to flip. The capacitors are not in the design.
 2. The PMOS-input sense amplifier above, which decides ten times faster at slow. All four runs stopped (run "full 2026-12-22b" and again in CI), 0.2 to 0.8 us after a CLK rise (5.50, 11.14, 13.02 and 15.02 ms), again during the regeneration, with steps of 10 to 57 ns before the one that failed. Each had calibrated (KF = 1.0157 at +5 nA) before it stopped. The change stays, since it is what the block plan asks for and it is faster at every corner.
 3. Before the clock was rebuilt, extra breakpoints every 100 ns for 4 us after each CLK rise let slow 0 and +10 nA finish, but −5 nA stopped 4.7 us after a rise, beyond the breakpoints.
+4. Breakpoints every 50 ns from the end of each CLK rise to 1.1 us after it, from zero-volt pulse sources, with the sense amplifier's PMOS pair, reltol=1e-3 and the stepped supply ramp. All six slow runs stopped (run "full 2026-12-22c"), 0.29 to 0.63 us after a CLK rise and so inside the grid: at 3.26, 12.30, 13.94 and 18.70 ms at 0, −5, +5 and +10 nA, and 6.90 and 18.94 ms at −15 and +15 nA. A waveform of the 0 nA stop (repeatable in 73 s) shows a decision on an input of 0.27 V during calibration (outp 0.41 V, outn 0.14 V), far from metastable: o2 was rising through 0.1 V, the last accepted step was 56 ns and the failing one at most 9 ns, ending at the next breakpoint. The floating middle nodes of two stacks sat below ground from the coupling of their gates (s2 of the clock level shifter at −0.09 V and w2 of the retiming latch at −0.06 V). The grid stays in the testbenches, since it cost no measurable time.
 
-With the PMOS sense amplifier two of the eight typical mismatch samples stop as well, at the end of a CLK rise (samples 3 and 4, at 20.78 and 17.30 ms, in run "full 2026-12-22b" and again in CI). The repro of sample 4 (its deck rerun with more nodes saved) stopped at the same time point: the flip-flop's inputs were 5 mV apart, o2 was regenerating and the clock level shifter's latch was flipping in the same 40 ns, with time steps of only 1 to 4.5 ns, so there the step size was not the cause. No attempt has been made on these two yet.
+With the PMOS sense amplifier two of the eight typical mismatch samples stopped as well, at the end of a CLK rise (samples 3 and 4, at 20.78 and 17.30 ms, in run "full 2026-12-22b" and again in CI). The repro of sample 4 (its deck rerun with more nodes saved) stopped at the same time point: the flip-flop's inputs were 5 mV apart, o2 was regenerating and the clock level shifter's latch was flipping in the same 40 ns, with time steps of only 1 to 4.5 ns. Three changes were run on the whole mismatch set or on the sample that stopped:
+
+1. reltol=1e-3 (above, run "tolerance 2026-12-22"): samples 3 and 4 finished, and sample 8 stopped at 8.82 ms, 0.1 us after a CLK rise began.
+2. The stepped supply ramp: sample 8 stopped again, at 13.98 ms, 0.1 us after a CLK rise began (scratch run of its deck).
+3. The breakpoint grid of attempt 4: sample 8 finished, and sample 5 stopped at 19.14 ms (run "full 2026-12-22c"). Its repro shows the last accepted point 12 ns after the end of the CLK ramp, with steps of 0.3 to 6.6 ns before it, while the sense amplifier resolved 0.5 mV (o1 at 0.16 V, o2 at 0.25 V), setb fell through 0.24 V and the clock level shifter's slow node x rose through 0.75 V.
+
+Each stop came in a step of a few ns, so the step size is not what ends these runs, and every change of the testbench moved the stop to another sample.
 
 So ngspice with the kit's PSP model stops whenever a time step ends inside a regeneration that is slower than the breakpoints around the clock edge, and at slow every decision is. The slow rows that need a loop run stay in signoff/pending with a reason that starts with 'tool:'. The slow corner of each block is signed off by its own testbench.
 
