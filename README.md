@@ -108,6 +108,6 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 ## Simulation cost
 
-The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22c", with eight runs sharing the eight cores, one period cost 0.84 to 1.00 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1556 s and 10,844 core-seconds. That is 40% less than before the whole-circuit testbenches moved from the blocks' relative tolerance of 1e-4 to 1e-3 (1.80 to 2.48 core-seconds a period in run "full 2026-12-22b"), and Design failures has the measurement. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation. The extracted core has 167 transistors where the schematic has 83, since every finger and every dummy is a device of its own, and the 54 dummies alone take a fifth of the evaluation time.
+The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22c", with eight runs sharing the eight cores, one period cost 0.84 to 1.00 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1556 s and 10,844 core-seconds. Run alone at typical and +5 nA (run "cost 2026-12-22b") a period cost 0.83 core-seconds, so sharing the cores costs little. That is 40% less than before the whole-circuit testbenches moved from the blocks' relative tolerance of 1e-4 to 1e-3 (1.80 to 2.48 core-seconds a period in run "full 2026-12-22b"), and Design failures has the measurement. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation. The extracted core has 167 transistors where the schematic has 83, since every finger and every dummy is a device of its own, and the 54 dummies alone take a fifth of the evaluation time.
 
-CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-22c", before the tolerance change, took 2396 s and 17,134 + 52 core-seconds (user + system), over the 12,000 budgeted for a 2-core machine.
+CI prints its own time and core-seconds at its end. The clean-clone run of this commit's circuits and testbenches ("CI 2026-12-22d") took 1534 s on this eight-core machine and 10,551 + 31 core-seconds (user + system), within the 12,000 budgeted for a 2-core machine, against 2396 s and 17,134 + 52 core-seconds before the tolerance change ("CI 2026-12-22c"). The margin is thin and rests on the slow runs that stop: they simulated 1848 of their 3500 or so periods, and at about 0.9 core-seconds a period the rest would take CI to roughly 12,100.
