@@ -375,33 +375,34 @@ def draw_array(sheet, array, x0, y):
 
     x = x0 + 1.2
     for mos, nodes, gate in array.columns:
+        if not nodes:
+            # A dummy column is one device as tall as the stacks beside it: the same Activ edge
+            # and gate at the same spacing, and one transistor to simulate instead of count.
+            column_mos = Mos(sheet.layout, mos.kind, snap(top_device + height - lowest), mos.l)
+            one = place_mos(sheet, column_mos, x, lowest, ground, ground, ground)
+            for sx in (one.left_x, one.right_x):
+                sheet.wire("Metal1", sx, bottom_tap.center().y, sx, top_tap.center().y, ground)
+            sheet.wire("Metal1", one.left_x, one.gate_via_y, one.gate_x, one.gate_via_y, ground)
+            x += mos.length + 1.0
+            continue
         placed = []
         for k in range(count):
             yk = top_device - k * pitch
-            if nodes:
-                upper, lower = nodes[k], nodes[k + 1]
-                left, right_net = (upper, lower) if k % 2 == 0 else (lower, upper)
-                placed.append(place_mos(sheet, mos, x, yk, left, gate, right_net))
-            else:
-                placed.append(place_mos(sheet, mos, x, yk, ground, ground, ground))
-        if nodes:
-            # serpentine: each lower strip meets the upper strip of the device below
-            for k in range(count - 1):
-                sx = placed[k].right_x if k % 2 == 0 else placed[k].left_x
-                sheet.wire("Metal1", sx, placed[k + 1].top - 0.15, sx, placed[k].bottom + 0.15, nodes[k + 1])
-            last = placed[-1]
-            sx = last.right_x if (count - 1) % 2 == 0 else last.left_x
-            sheet.wire("Metal1", sx, bottom_tap.center().y, sx, last.bottom + 0.15, nodes[-1])
-            for one in placed:
-                gate_via(sheet, one)
-            terminals.append(sd_pad(sheet, placed[0], "left") + (nodes[0],))
-            terminals.append((placed[-1].gate_x, placed[-1].gate_via_y, gate))
-        else:
-            # dummies: both strips and the gate on the ties
-            for sx in (placed[0].left_x, placed[0].right_x):
-                sheet.wire("Metal1", sx, bottom_tap.center().y, sx, top_tap.center().y, ground)
-            for one in placed:
-                sheet.wire("Metal1", one.left_x, one.gate_via_y, one.gate_x, one.gate_via_y, ground)
+            upper, lower = nodes[k], nodes[k + 1]
+            left, right_net = (upper, lower) if k % 2 == 0 else (lower, upper)
+            placed.append(place_mos(sheet, mos, x, yk, left, gate, right_net))
+
+        # serpentine: each lower strip meets the upper strip of the device below
+        for k in range(count - 1):
+            sx = placed[k].right_x if k % 2 == 0 else placed[k].left_x
+            sheet.wire("Metal1", sx, placed[k + 1].top - 0.15, sx, placed[k].bottom + 0.15, nodes[k + 1])
+        last = placed[-1]
+        sx = last.right_x if (count - 1) % 2 == 0 else last.left_x
+        sheet.wire("Metal1", sx, bottom_tap.center().y, sx, last.bottom + 0.15, nodes[-1])
+        for one in placed:
+            gate_via(sheet, one)
+        terminals.append(sd_pad(sheet, placed[0], "left") + (nodes[0],))
+        terminals.append((placed[-1].gate_x, placed[-1].gate_via_y, gate))
         x += mos.length + 1.0
     return terminals, snap(top_tap_y + 0.78), right
 
