@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - Whole-circuit runs stop with "timestep too small" at clock edges. In the landed CI 9 of 12 corner-load runs and 4 of 8 mismatch samples stopped. The kit's MOS model has no Newton voltage limiting, so an iterate that runs away to tens of volts returns NaN, and every retry of the step starts from that NaN.
      - high
      - The clock ramps are ten 10 ns steps of ten pulse sources in series, so every step of the ramp is a breakpoint and no time step spans an edge. A PWL with a vertex every 10 ns and repeated with r= was tried first, and after a rejected step at its repeat point ngspice evaluated it at 0.4 V instead of 0, which was the cause of the stops. The level-shifter outputs carry the logic's input buffers and their wiring as load. The supplies ramp in forty steps, and zero-volt pulses put a breakpoint every 50 ns for 1 us after each CLK rise.
-     - Every loop, start-up and mismatch run of ``signoff run signoff/jewelo.toml``, one corner at a time in doc/failures.md and the whole CI run. Typical and fast finish, and seven of the eight mismatch samples. At slow the runs still stop while the sense amplifier regenerates, after four recorded attempts, and so does one mismatch sample, which one depending on the testbench; those rows are listed as open with reasons that start with 'tool:'.
+     - Every loop, start-up and mismatch run of ``signoff run signoff/jewelo.toml``, one corner at a time in doc/failures.md and the whole CI run. Typical and fast finish, and so do the eight mismatch samples in the latest run. At slow the loop and start-up runs still stop while the sense amplifier regenerates, after four recorded attempts, and those rows are listed as open with reasons that start with 'tool:'. Which runs stop changes with every change of the trajectory.
    * - D11
      - With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for the whole circuit, which made every loop run 1.5 times slower.
      - medium
@@ -90,5 +90,5 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - D16
      - 22 loop runs and 3 start-up runs of about 612 periods at about 1 core-second a period are 15,300 core-seconds, 127 minutes on a 2-core machine, over CI's 120 minutes.
      - high
-     - Start-up runs end 40 periods after reset release, once the lock rule has held on cal_cap, and loop runs end at their first VALID. The whole-circuit testbenches use the default 10 fC charge tolerance instead of 1 fC, which gave the same counts and 23% less time per period, and a relative tolerance of 1e-3 instead of 1e-4, which took another 40% off. A period still costs 0.84 to 1.00 core-seconds with eight runs sharing the cores, so the cost row of the pending list stays open.
+     - Start-up runs end 40 periods after reset release, once the lock rule has held on cal_cap, and loop runs end at their first VALID. The whole-circuit testbenches use the default 10 fC charge tolerance instead of 1 fC, which gave the same counts and 23% less time per period, and a relative tolerance of 1e-3 instead of 1e-4, which took another 40% off. Each dummy column of the core is one device, which took 14% more. A period still costs 0.71 to 0.80 core-seconds with eight runs sharing the cores, so the cost row of the pending list stays open.
      - The cost per period printed by every loop run, and CI's time and core-seconds in the README.

@@ -26,26 +26,26 @@ The loop testbench prints two ripple figures. `ripple_mv` is the limit cycle: RE
 
 ## Results
 
-The figures below are from run "full 2026-12-22c": `signoff run signoff/jewelo.toml` on the circuits and testbenches of this commit, whose spec check took 1545 s on eight cores. The loop and start-up testbenches run the extracted core (with decision_ff, the level shifters and the logic's buffers as hand-written netlists); the block rows run the schematic blocks. The model does not exist yet.
+The figures below are from run "full 2026-12-22d": `signoff run signoff/jewelo.toml` on the circuits and testbenches of this commit, whose spec check took 1289 s on eight cores. The loop and start-up testbenches run the extracted core (with decision_ff, the level shifters and the logic's buffers as hand-written netlists); the block rows run the schematic blocks. The model does not exist yet.
 
 | Figure | Limit | typ | fast | slow |
 |---|---|---|---|---|
-| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | 200.09 / 200.01 / 199.93 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | stops (below) |
+| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | stops (below) |
 | estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | +0.13 / 0.00 / +0.39 / −0.01% | +0.51 / 0.00 / −0.42 / −1.31% | stops |
-| ripple_mv (limit cycle) | 2 mV | 0.63 to 0.64 mV | 0.40 to 0.60 mV | stops |
+| ripple_mv (limit cycle) | 2 mV | 0.64 mV | 0.40 to 0.60 mV | stops |
 | ripple_raw_mv | 5 mV (own) | 0.89 mV | 2.06 to 2.22 mV | stops |
 | p0, n0 (256-cycle calibration) | | 130, 131 | 126, 130 | 131, 130 (before the stop) |
 | VDDA power at 0 nA | 35 nW at typ | 21.9 nW | 52.5 nW | |
-| lock_cycles after a supply ramp | 16 | 1 | 1 | 2 |
+| lock_cycles after a supply ramp | 16 | 1 | 1 | stops |
 | input stage gain, pole, step at 0.2 mV | 20 dB, 5 kHz, 40 us | 25.9 dB, 42.5 kHz, 2.8 us | 22.4 dB, 161 kHz, 0.83 us | 26.6 dB, 6.5 kHz, 17.5 us |
 | input stage offset, 3 sigma of 30 samples | 10 mV | 3.64 mV | | |
 | decision_ff, 1 mV decision at the input stage's common mode | 10 us | 0.063 us | 0.009 us | 0.56 us |
 | pull-down and pull-up unit current | 20 nA ± 2% | 19.86, 19.87 nA | 19.83, 20.22 nA | 19.90, 19.70 nA |
 | pattern dependence of the unit charge | 0.3% | 0.45% | 0.39% | 0.38% |
 
-Over the eight-sample mismatch run at typical and 0 nA, seven samples gave WE − mean RE of 198.13 to 200.85 mV and a residual after calibration of −0.03 to +0.51% of span, with −4.63 to +5.21% uncalibrated beside it. Sample 5 stopped with "timestep too small" 12 ns after the end of a CLK rise (19.14 ms). Which sample stops has changed with every change of the testbench, none of which touched the circuit: samples 3 and 4 in run "full 2026-12-22b", sample 8 with the looser tolerance below, sample 5 now.
+Over the eight-sample mismatch run at typical and 0 nA, every sample finished: WE − mean RE was 198.05 to 201.72 mV and the residual after calibration −0.53 to +0.04% of span, with −1.54 to +6.69% uncalibrated beside it. Which runs stop has changed with every change of the testbench or the drawing, none of which touched the circuit: mismatch samples 3 and 4 stopped in run "full 2026-12-22b" and sample 5 in run "full 2026-12-22c", while the slow start-up run, which had locked after 2 cycles, stops now.
 
-Every loop run at the slow corner stops with "timestep too small" while the sense amplifier is deciding, 0.29 to 0.63 us after a CLK rise (3.26, 12.30, 13.94 and 18.70 ms at 0, −5, +5 and +10 nA, and 6.90 and 18.94 ms at −15 and +15 nA, whose stretch rows are therefore unmeasured). ngspice with the kit's PSP model, which has no Newton limiting, stops when a Newton step runs away during a regeneration, and at slow the decisions take long enough that one in a few hundred does; four recorded attempts did not cure it (Design failures). Those rows stay in signoff/pending with a reason that starts with 'tool:'. What stands in for them is the slow corner of every block row above, the slow start-up run (locked after 2 cycles), and the part of the slow runs before their stops: they calibrated to p0 = 131 and n0 = 130, and the +5, +10 and +15 nA runs held WE − RE at 199.81 to 199.92 mV with a band of 0.75 to 0.90 mV (0.81 to 0.95 mV raw) over the first 35, 155 and 149 periods of their windows (the post script's band reading on each waveform up to two periods before its stop).
+Every loop run at the slow corner stops with "timestep too small" while the sense amplifier is deciding, about 0.3 us after a CLK rise (8.58, 14.70, 20.78 and 12.82 ms at −5, 0, +5 and +10 nA, and 16.70 and 3.90 ms at −15 and +15 nA, whose stretch rows are therefore unmeasured), and so does the slow start-up run (1.02 ms). ngspice with the kit's PSP model, which has no Newton limiting, stops when a Newton step runs away during a regeneration, and at slow the decisions take long enough that one in a few hundred does; four recorded attempts did not cure it (Design failures). Those rows stay in signoff/pending with a reason that starts with 'tool:'. What stands in for them is the slow corner of every block row above, the slow start-up of run "full 2026-12-22c" (locked after 2 cycles, one change of drawing earlier), and the part of the slow runs before their stops: four of them calibrated to p0 = 131 and n0 = 130, and the −15, 0 and +5 nA runs held WE − RE at 199.95 to 200.20 mV with a band of 0.77 to 0.93 mV (0.83 to 0.99 mV raw) over the first 102, 49 and 208 periods of their windows (the post script's band reading on each waveform up to two periods before its stop).
 
 ## Crossings of the ranges
 
@@ -88,11 +88,11 @@ One testbench can be run alone while designing, for example `signoff sim signoff
 
 ## Drawn core
 
-The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell by `layout/draw_core.py`, a short klayout.db script that places the kit's SG13_dev PCells and joins them with straight wires and vias. The blocks sit in a column on the left, the shared nets run up a spine of Metal4 columns on their right, and the four MIM units of cal_cap lie over the transistors with their VSS bottom plate between them and ccal. The input stage is about 34 um square next to the pins: each PMOS pair is a 2×2 common-centroid block of 7-finger columns between dummies, and its NMOS stacks are one column interleaved ABBAAB. In the sources the four sink stacks sit symmetrically about their reference and feed stacks with a dummy column at each end, and the PMOS diode sits between its four copies, again between dummies.
+The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell by `layout/draw_core.py`, a short klayout.db script that places the kit's SG13_dev PCells and joins them with straight wires and vias. The blocks sit in a column on the left, the shared nets run up a spine of Metal4 columns on their right, and the four MIM units of cal_cap lie over the transistors with their VSS bottom plate between them and ccal. The input stage is about 34 um square next to the pins: each PMOS pair is a 2×2 common-centroid block of 7-finger columns between two dummy columns, and its NMOS stacks are one column interleaved ABBAAB. In the sources the four sink stacks sit symmetrically about their reference and feed stacks with a dummy column at each end, and the PMOS diode sits between its four copies, again between dummies. Each dummy column is one device as tall as the column of fingers or stack units beside it, so it gives them the same Activ edge and gate at the same spacing while ngspice evaluates one transistor instead of eight or fifteen.
 
 ![Core layout](layout/core_layout.png)
 
-`make layout` draws it and runs `signoff run signoff/core.toml`, which checks DRC and LVS on the core cell, extracts it, and runs one row of our own on the extracted netlist. In run "CI 2026-12-22b" the pull-down and pull-up unit currents into CE through the measure switch stay within 0.36% (typ), 1.01% (slow) and 0.59% (fast) of 20 nA against 2%. The fault test in that configuration swaps outp and outn between the input stage and the core's pins in the script, and LVS catches it. The core measures 129.5 × 124.2 um (16,077 um²) and carries 856 fF of extracted wiring in all, 8.6 fF of it on outp and 8.0 fF on outn (the sum of the extracted capacitors on each net). The loop and start-up testbenches run the extracted core, so their figures below come from the layout; the block testbenches run the schematic blocks, the input stage with the extracted output wiring as its load.
+`make layout` draws it and runs `signoff run signoff/core.toml`, which checks DRC and LVS on the core cell, extracts it, and runs one row of our own on the extracted netlist. In run "CI 2026-12-22e" the pull-down and pull-up unit currents into CE through the measure switch stay within 0.36% (typ), 1.01% (slow) and 0.59% (fast) of 20 nA against 2%. The fault test in that configuration swaps outp and outn between the input stage and the core's pins in the script, and LVS catches it. The core measures 129.5 × 124.2 um (16,077 um²) and carries 855 fF of extracted wiring in all, 8.6 fF of it on outp and 8.0 fF on outn (the sum of the extracted capacitors on each net). The loop and start-up testbenches run the extracted core, so their figures below come from the layout; the block testbenches run the schematic blocks, the input stage with the extracted output wiring as its load.
 
 ## Layout of the repository
 
@@ -108,6 +108,6 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 ## Simulation cost
 
-The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22c", with eight runs sharing the eight cores, one period cost 0.84 to 1.00 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1556 s and 10,844 core-seconds. Run alone at typical and +5 nA (run "cost 2026-12-22b") a period cost 0.83 core-seconds, so sharing the cores costs little. That is 40% less than before the whole-circuit testbenches moved from the blocks' relative tolerance of 1e-4 to 1e-3 (1.80 to 2.48 core-seconds a period in run "full 2026-12-22b"), and Design failures has the measurement. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation. The extracted core has 167 transistors where the schematic has 83, since every finger and every dummy is a device of its own, and the 54 dummies alone take a fifth of the evaluation time.
+The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22d", with eight runs sharing the eight cores, one period cost 0.71 to 0.80 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1300 s and 9,091 core-seconds. Two changes brought it there from 1.80 to 2.48 core-seconds a period (run "full 2026-12-22b"), and Design failures has the measurements. The whole-circuit testbenches run at a relative tolerance of 1e-3 instead of the blocks' 1e-4, which took 40% off. Each dummy column of the core is drawn as one device, which leaves 125 transistors in the extracted core instead of 167 and took 14% off. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation.
 
-CI prints its own time and core-seconds at its end. The clean-clone run of this commit's circuits and testbenches ("CI 2026-12-22d") took 1534 s on this eight-core machine and 10,551 + 31 core-seconds (user + system), within the 12,000 budgeted for a 2-core machine, against 2396 s and 17,134 + 52 core-seconds before the tolerance change ("CI 2026-12-22c"). The margin is thin and rests on the slow runs that stop: they simulated 1848 of their 3500 or so periods, and at about 0.9 core-seconds a period the rest would take CI to roughly 12,100.
+CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-22d", before the dummy columns were redrawn, took 1534 s on this eight-core machine and 10,551 + 31 core-seconds (user + system), within the 12,000 budgeted for a 2-core machine, against 2396 s and 17,134 + 52 core-seconds before the tolerance change ("CI 2026-12-22c"). The margin rests partly on the slow runs that stop, since they simulate only part of their periods.
