@@ -110,4 +110,4 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22d", with eight runs sharing the eight cores, one period cost 0.71 to 0.80 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1300 s and 9,091 core-seconds. Two changes brought it there from 1.80 to 2.48 core-seconds a period (run "full 2026-12-22b"), and Design failures has the measurements. The whole-circuit testbenches run at a relative tolerance of 1e-3 instead of the blocks' 1e-4, which took 40% off. Each dummy column of the core is drawn as one device, which leaves 125 transistors in the extracted core instead of 167 and took 14% off. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation.
 
-CI prints its own time and core-seconds at its end. The clean-clone run of this commit's circuits and testbenches ("CI 2026-12-22e") took 1325 s on this eight-core machine and 9,143 + 29 core-seconds (user + system), within the 12,000 budgeted for a 2-core machine, against 2396 s and 17,134 + 52 core-seconds before the two changes above ("CI 2026-12-22c"). Part of the margin comes from the slow runs that stop, since they simulate only part of their periods; at 0.75 core-seconds a period the rest would add about 1,300.
+CI prints its own time and core-seconds at its end. The clean-clone run of this commit's circuits and testbenches ("CI 2026-12-22e") took 1325 s on this eight-core machine and 9,143 + 29 core-seconds (user + system), within the 12,000 budgeted for a 2-core machine, against 2396 s and 17,134 + 52 core-seconds before the two changes above ("CI 2026-12-22c"). Part of the margin comes from the slow runs that stop, since they simulate only part of their periods; at 0.75 core-seconds a period the rest would add about 1,200.
