@@ -7,8 +7,8 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (PITCH, Array, Group, Mos, Sheet, Tower, Unit, at, check_spacing, draw_bands,  # noqa: E402
-                     draw_block, gate_via, load_kit, microns, pcell, place_mos, read_subckt, sd_pad, side_via, size,
-                     snap)
+                     draw_block, dummy_column, gate_via, load_kit, microns, pcell, read_subckt, sd_pad, side_via,
+                     size, snap)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build/layout/core.gds")
@@ -219,16 +219,9 @@ def pair_tower(cell, pair, taps):
     for column in (left, right):
         tower.spine(column[:half])
         tower.spine(column[half:])
-    # Each dummy column is one device as tall as the finger column beside it: the same Activ
-    # edge and gate at the same spacing, and one transistor to simulate instead of fifteen.
-    span = snap(left[-1].top - left[0].bottom)
-    column_mos = Mos(layout, mos.kind, span, mos.l)
     for column in (columns[0], columns[3]):
-        end = place_mos(tower, column_mos, column, left[0].bottom, well, well, well, 0.0)
-        tower.placed.append(end)
-        tower.wire("Metal1", end.left_x, end.gate_via_y, end.gate_x, end.gate_via_y, well)
-        for x in (end.left_x, end.right_x):
-            tower.strap(x, tower.bottom_tap.center().y, tower.top_tap.center().y, well)
+        tower.placed.append(dummy_column(tower, mos, column, left[0].bottom, left[-1].top, well,
+                                         tower.bottom_tap.center().y, tower.top_tap.center().y))
 
     # rail on the outer strips, joined over the tap devices
     bridge = snap(left[-1].top + 0.35)

@@ -218,6 +218,17 @@ def place_mos(sheet, mos, x, y, left, gate, right, contact=0.0):
     return placed
 
 
+def dummy_column(sheet, mos, x, bottom, top, net, tie_y1, tie_y2):
+    """A dummy column drawn as one device from bottom to top, with the Activ edge and gate of
+    the columns beside it, so that ngspice evaluates one transistor instead of a stack. Its
+    strips run to the ties at tie_y1 and tie_y2 and its gate is tied to its left strip."""
+    one = place_mos(sheet, Mos(sheet.layout, mos.kind, snap(top - bottom), mos.l), x, bottom, net, net, net)
+    for sx in (one.left_x, one.right_x):
+        sheet.wire("Metal1", sx, tie_y1, sx, tie_y2, net)
+    sheet.wire("Metal1", one.left_x, one.gate_via_y, one.gate_x, one.gate_via_y, net)
+    return one
+
+
 def sd_pad(sheet, placed, side, end="top"):
     """Metal1 pad and Via1 on one end of a contact strip; returns the via centre."""
     x = placed.left_x if side == "left" else placed.right_x
@@ -376,13 +387,8 @@ def draw_array(sheet, array, x0, y):
     x = x0 + 1.2
     for mos, nodes, gate in array.columns:
         if not nodes:
-            # A dummy column is one device as tall as the stacks beside it: the same Activ edge
-            # and gate at the same spacing, and one transistor to simulate instead of count.
-            column_mos = Mos(sheet.layout, mos.kind, snap(top_device + height - lowest), mos.l)
-            one = place_mos(sheet, column_mos, x, lowest, ground, ground, ground)
-            for sx in (one.left_x, one.right_x):
-                sheet.wire("Metal1", sx, bottom_tap.center().y, sx, top_tap.center().y, ground)
-            sheet.wire("Metal1", one.left_x, one.gate_via_y, one.gate_x, one.gate_via_y, ground)
+            dummy_column(sheet, mos, x, lowest, top_device + height, ground,
+                         bottom_tap.center().y, top_tap.center().y)
             x += mos.length + 1.0
             continue
         placed = []
