@@ -63,6 +63,7 @@ rclk clk_s clk 10k
 * Zero-volt pulses in series put a breakpoint every 50 ns from the end of each CLK rise
 * to 1.1 us after it, while the sense amplifier and the level shifters settle. They
 * carry no signal and cost next to nothing, since the steps there are short anyway.
+* They did not stop the slow-corner runs from ending in a decision.
 vdecide0 decide_1 0 pulse(0 0 {t_rise+100n} 50n 50n 0 {period})
 vdecide1 decide_2 decide_1 pulse(0 0 {t_rise+200n} 50n 50n 0 {period})
 vdecide2 decide_3 decide_2 pulse(0 0 {t_rise+300n} 50n 50n 0 {period})

@@ -82,7 +82,7 @@ The same drawing first ran ibias in the spine column next to dn, which coupled 2
 The decision flip-flop had an NMOS input pair, chosen because at mid-rail an NMOS carries far more current than a PMOS in this kit, and its testbench drove it at VDDA/2. The input stage holds its outputs about 0.33 V below VDDA, 0.12 V at slow, where the NMOS pair has 0.12 V of gate drive. At slow and that common mode a 1 mV decision took 5.3 us instead of 0.4 us. The sense amplifier now has a PMOS input pair, as the plan of the blocks had it, with about 0.3 V of gate drive there, and its testbench runs at VDDA − 0.33 V: 1 mV decides in 0.56 us at slow, 0.063 us at typical and 0.009 us at fast (run "full 2026-12-22b", schematic). The SR latch is a NAND latch, since the PMOS sense amplifier rests with both outputs low.
 
 ## Loop period cost at a relative tolerance of 1e-4
-With the extracted core a loop period cost 1.43 core-seconds alone at typical and +5 nA, and 1.8 to 2.5 with eight runs sharing the cores. `rusage all` over the first 150 periods of that run showed 393 time points a period, 21% of them rejected, 3.6 Newton iterations a point and 93% of the time in device evaluation. A histogram of the time points over the clock phase put about 255 of the 304 points of a settled period within 0.3 us of the two CLK edges. Four changes were measured on scratch copies of the run's deck, over its first 62 periods (2.5 ms), or 150 for the dummies. A clock of four 25 ns steps or one 100 ns ramp instead of ten 10 ns steps cut the points by 14% and 19% but not the time (−3% and +4%), a largest step of 4 us changed nothing, and removing the 54 dummy transistors of the extracted core (all four terminals on one rail) took 21% off the time but is no option, since the matching needs them. A relative tolerance of 1e-3 instead of 1e-4 left 190 points a period, 10% of them rejected, and took 40% off the time.
+With the extracted core a loop period cost 1.43 core-seconds alone at typical and +5 nA (run "typ +5 nA 2026-12-22b", `signoff sim`), and 1.8 to 2.5 with eight runs sharing the cores. `rusage all` over the first 150 periods of that run showed 393 time points a period, 21% of them rejected, 3.6 Newton iterations a point and 93% of the time in device evaluation. A histogram of the time points over the clock phase put about 255 of the 304 points of a settled period within 0.3 us of the two CLK edges. Four changes were measured on scratch copies of the run's deck, over its first 62 periods (2.5 ms), or 150 for the dummies. A clock of four 25 ns steps or one 100 ns ramp instead of ten 10 ns steps cut the points by 14% and 19% but not the time (−3% and +4%), a largest step of 4 us changed nothing, and removing the 54 dummy transistors of the extracted core (all four terminals on one rail) took 21% off the time but is no option, since the matching needs them. A relative tolerance of 1e-3 instead of 1e-4 left 190 points a period, 10% of them rejected, and took 40% off the time.
 
 The loop and start-up testbenches now set reltol=1e-3; the block testbenches keep 1e-4. The full-length runs kept their counts and figures within the limit cycle's own spread. At typical and +5 nA (run "typ +5 nA 2026-12-22b" at 1e-4 against run "tolerance 2026-12-22", the whole sign-off with only the tolerance changed) p0 and n0 stayed 128 and 129, n_count moved from 163 to 161 and the estimate error from +0.50% to −0.27% of span, WE − RE stayed 199.94 mV, ripple_mv moved from 0.625 to 0.639 mV and ripple_raw_mv from 0.93 to 0.89 mV. One period now costs 0.84 to 1.00 core-seconds with eight runs sharing (run "full 2026-12-22c"), still above the 0.3 budgeted. Two more full-length runs at typical and +5 nA on scratch copies of the final deck (run "cost 2026-12-22c") measured what is left. The clock of four 25 ns steps cost 0.77 core-seconds a period against 0.83, but the run stopped with "timestep too small" at 11.02 ms, at the end of a CLK ramp, so the ten steps stay. Taking the 30 dummies of the input pair's two replica columns out of the extracted netlist gave the same trajectory to the last digit (WE − RE 199.9342 mV, 590.5 periods) at 0.745 core-seconds a period, 10.5% less. The dummies carry no signal and cost only their evaluation. Each dummy column, beside the input pair and at the ends of the source array, is now drawn as one device as tall as the column beside it, which leaves 125 transistors in the extracted core (12 of them dummies) instead of 167. A period at typical and +5 nA then cost 0.72 core-seconds against 0.83, with WE − RE at 199.94 mV and the same 590.5 periods (run "cost 2026-12-22d", `signoff sim` on the new drawing with two runs sharing the machine).
 
