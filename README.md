@@ -63,7 +63,7 @@ The input stage has 0.8 dB of gain margin at fast, 60 °C and 0.45 V, about two 
 
 ## Start-up with the supply ramped after reset release
 
-`make startup-late` releases reset at 0.17 ms and only then ramps VDDA from 0 to 0.45 V over 5 ms, at the slow corner. In run "startup-late 2026-12-22" (schematic) the loop on cal_cap first toggled 108 periods after the release, once VDDA was high enough for the level shifters to pass the clock, and the calibration that followed gave p0 = 130, n0 = 128 and KF = 1.0156, the same as the slow start-up with the ramp ahead of the release (run "CI 2026-12-22"). FAULT stayed low, because the lock timeout counts clock periods that reach the logic. The startup row itself is defined with the ramp ahead of the release, so the 108 cycles of this run are not a row figure.
+`make startup-late` releases reset at 0.17 ms and only then ramps VDDA from 0 to 0.45 V over 5 ms, at the slow corner. In run "startup-late 2026-12-22" (schematic) the loop on cal_cap first toggled 108 periods after the release, once VDDA was high enough for the level shifters to pass the clock, and the calibration that followed gave p0 = 130, n0 = 128 and KF = 1.0156, the same as the slow start-up with the ramp ahead of the release (run "CI 2026-12-22"). FAULT stayed low, because the lock timeout counts clock periods that reach the logic. The startup row itself is defined with the ramp ahead of the release, so the 108 cycles of this run are not a row figure. This run predates the stepped supply ramps, the 1e-3 tolerance and the redrawn dummy columns, and has not been rerun since.
 
 ## Running it
 
