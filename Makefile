@@ -12,7 +12,8 @@ CORE_CELLS := cells/core.sp cells/input_stage.sp cells/sources.sp cells/cal_swit
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim layout layout-figure typ cal startup-late test logic-test signoff pending ci clean
+.PHONY: all cosim layout layout-figure typ cal startup-late model sweep logic-bench reset-test flow datasheet-figures \
+	test logic-test signoff pending ci clean
 
 all: cosim
 
@@ -38,15 +39,32 @@ typ: $(COSIM) $(CORE_GDS)
 	  | tee $(BUILD)/typ.log
 	@grep -o -E '(we_re_mv|re_start_mv|re_end_mv|p_count|n_count|err_pct)=[^,]*' $(BUILD)/typ.log
 
-# reset release and calibration on cal_cap
+# reset release, calibration on cal_cap to its end and lock on the cell
 cal: $(COSIM) $(CORE_GDS)
-	$(SIGNOFF) sim signoff/jewelo.toml startup --corner typ --out $(BUILD)/cal | tee $(BUILD)/cal.log
+	$(SIGNOFF) sim benches/recorded.toml calibration --corner typ --out $(BUILD)/cal | tee $(BUILD)/cal.log
 	@grep -o -E '(lock_cycles|p0|n0|kf)=[^,]*' $(BUILD)/cal.log
 
 # recorded run: reset released before a 5 ms VDDA ramp at the slow corner
 startup-late: $(COSIM) $(CORE_GDS)
 	$(SIGNOFF) sim signoff/jewelo.toml startup --corner slow --at t_ramp=5m --at t_release=170.3137u \
 	  --at tstop=18m --out $(BUILD)/startup-late | tee $(BUILD)/startup-late.log
+
+# loop model: its own tests
+model:
+	$(PYTHON) -m pytest -q tests/model
+
+# recorded curves of the model, gating nothing: block runs at three supplies, then the model
+sweep: $(CORE_GDS)
+	$(PYTHON) model/sweep.py --out doc/plots
+
+logic-bench:
+	bash tests/cocotb/run.sh
+
+reset-test:
+	bash tests/reset/run.sh
+
+flow:
+	bash flow/run.sh
 
 test: logic-test
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the transistor loop at +5 nA, and the model's figures."""
+import argparse
+import concurrent.futures
+import os
+import sys
+import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop_post  # noqa: E402
+from jewelo_model import blocks, run  # noqa: E402
+
+CONFIG = os.path.join(ROOT, "signoff", "jewelo.toml")
+BLOCK_DECKS = {
+    "sources": "benches/sources.sp",
+    "cal_switches": "benches/cal_switches.sp",
+    "input_stage": "benches/input_stage.sp",
+    "input_noise": "benches/input_noise.sp",
+    "decision_noise": "benches/decision_noise.sp",
+}
+LOOP_DECK = "benches/loop.sp"
+LOOP_LOAD_A = 5e-9
+NOISE_STRETCH_PA = 40.0
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_VDDH")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise blocks.BlockError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def spice_options():
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)["spice"]["options"]
+
+
+def netlist_cells(netlist):
+    """Subcircuits that the netlist defines, so the decks' own copies are dropped."""
+    cells = set()
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                cells.add(words[1])
+    return cells
+
+
+def deck(env, path, extra=None):
+    parameters = {"vdd": env["SIGNOFF_VDD"], "vddh": env["SIGNOFF_VDDH"]}
+    parameters.update(extra or {})
+    return blocks.assemble(os.path.join(ROOT, path), env["SIGNOFF_HEADER"],
+                           env["SIGNOFF_NETLIST"], spice_options(), parameters,
+                           netlist_cells(env["SIGNOFF_NETLIST"]), ROOT)
+
+
+def transistor_loop(env):
+    folder = os.path.join(env["SIGNOFF_DIR"], "loop")
+    text = blocks.run_deck(folder, deck(env, LOOP_DECK, {"iload": "5n"}))
+    values = loop_post.read_figures(text)
+    result = loop_post.errors(values)
+    result["p0"], result["n0"] = values["p0"], values["n0"]
+    return result
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="block runs and the model alone, without the transistor loop")
+    args = parser.parse_args(argv)
+    env = environment()
+    work = env["SIGNOFF_DIR"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(BLOCK_DECKS) + 1) as pool:
+        loop_job = None if args.blocks_only else pool.submit(transistor_loop, env)
+        jobs = {name: pool.submit(blocks.run_deck, os.path.join(work, name), deck(env, path))
+                for name, path in BLOCK_DECKS.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+
+        with open(os.path.join(work, "input_noise", "input_noise.txt")) as handle:
+            spectrum = blocks.read_spectrum(handle.read())
+        params = blocks.build_params(*(blocks.figures(logs[name]) for name in
+                                       ("sources", "cal_switches", "input_stage",
+                                        "input_noise", "decision_noise")), spectrum)
+        params.save(os.path.join(work, "params.json"))
+
+        # model figures, each from the corner's parameters
+        model_pct = run.estimate_pct(params, LOOP_LOAD_A)
+        inl, _ = run.model_inl(params)
+        noise = run.model_noise(params)
+        worst_load, irn = run.worst(noise)
+        transistors = loop_job.result() if loop_job else None
+
+    print(f"unit_up_na = {params.q_up_next_c / params.period_s * 1e9:.4f}")
+    print(f"unit_dn_na = {params.q_dn_next_c / params.period_s * 1e9:.4f}")
+    print(f"offset_mv = {params.offset_v * 1e3:.4f}")
+    print(f"model_err_pct = {model_pct:.4f}")
+    if transistors:
+        print(f"transistor_err_pct = {transistors['err_pct']:.4f}")
+        print(f"transistor_p0 = {transistors['p0']:.0f}")
+        print(f"transistor_n0 = {transistors['n0']:.0f}")
+        print(f"agree_pct = {run.agreement_pct(model_pct, transistors['err_pct']):.4f}")
+    print(f"inl_pct = {inl:.4f}")
+    for load, value in noise.items():
+        print(f"irn_{'m' if load < 0 else 'p'}{abs(load) * 1e9:.0f}na_pa = {value:.3f}")
+    print(f"irn_pa = {irn:.3f}")
+    print(f"irn_worst_load_na = {worst_load * 1e9:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (blocks.BlockError, loop_post.LogError, run.RunError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
