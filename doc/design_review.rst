@@ -21,12 +21,12 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - The cell is open for about 290 periods of reset, lock, calibration and division. With a constant faradaic source RE drifts 29 mV at +10 nA, and a 560-period run ends before its first window.
      - high
      - The testbenches turn the faradaic source on when the loop connects the cell. The lock rule ignores the first two decisions after any swap.
-     - The loop rows at every load (``re_hold``, ``estimate``, ``stability``). The logic testbench case with a drifted cell is still to come.
+     - The loop rows at every load (``re_hold``, ``estimate``, ``stability``), and the cocotb logic testbench's drifted-cell cases (+10 and −5 nA while the cell is open, RE 29.5 and 14.7 mV off at connection), whose later windows must agree with the model's sequencer and the load.
    * - D3
      - Windows of 128·2^k cycles never give 100 ms (2500 cycles), and a 3 s window needs 75,000 cycles.
      - medium
      - WIN_CYCLES[16:0] sets the window in cycles, counts are 17 bits, NF 36 bits, and IEST = Nf·20000/M uses the shared divider.
-     - The Icarus logic testbench runs 2500-cycle and clamped 100-cycle windows. The cocotb testbench at 256, 2500 and 75,000 cycles and the noise and INL rows at 2500 cycles are not built yet.
+     - The Icarus logic testbench runs 2500-cycle and clamped 100-cycle windows. The cocotb logic testbench (row ``logic_bench``) runs windows of 256, 2500 and 75,000 cycles and WIN_CYCLES of 0, 1, 100 and 127, and the model's ``noise`` and ``inl`` rows use 2500-cycle windows.
    * - D4
      - With RST_N released before a slow VDDA ramp, a fixed 16-period wait ran out with cal_cap five steps below VREF, Kf read 3.9% high and the zero-load residual was 390 pA.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - Model and transistors quantize independently, so at +5 nA they can differ by 9 counts (4.7% of span) with perfect parameters.
      - medium
      - The model reports its mean over 16 start phases of the limit cycle.
-     - Row ``model_agreement``, not built yet.
+     - Row ``model_agreement``: the model bench runs the transistor loop at +5 nA and prints the distance of the model's 16-phase mean from it. At slow its transistor loop stops like the other slow loop runs (D10), so that corner is open.
    * - D7
      - With drift, runs reached 850 to 1,570 periods and about 111 core-minutes, and a circuit fault aimed at a 12-point row added 57 more.
      - medium

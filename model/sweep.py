@@ -122,6 +122,7 @@ def main():
 
     os.makedirs(args.out, exist_ok=True)
     with open(os.path.join(args.out, "sweep.csv"), "w", newline="") as handle:
+        handle.write("# written by model/sweep.py (make sweep) from the model on typical block runs\n")
         writer = csv.writer(handle)
         writer.writerow(["curve", "x", "y", "supply_v"])
         for supply, rows in nf_rows.items():
