@@ -24,7 +24,7 @@ BLOCK_DECKS = {
 }
 LOOP_DECK = "benches/loop.sp"
 LOOP_LOAD_A = 5e-9
-NOISE_STRETCH_PA = 40.0
+STRETCH_LOADS_A = (-15e-9, 15e-9)
 
 
 def environment():
@@ -91,6 +91,8 @@ def main(argv):
 
         # model figures, each from the corner's parameters
         model_pct = run.estimate_pct(params, LOOP_LOAD_A)
+        # the stretch range, judged at slow by the loop's rows
+        stretch = {load: run.estimate_pct(params, load) for load in STRETCH_LOADS_A}
         inl, _ = run.model_inl(params)
         noise = run.model_noise(params)
         worst_load, irn = run.worst(noise)
@@ -100,6 +102,8 @@ def main(argv):
     print(f"unit_dn_na = {params.q_dn_next_c / params.period_s * 1e9:.4f}")
     print(f"offset_mv = {params.offset_v * 1e3:.4f}")
     print(f"model_err_pct = {model_pct:.4f}")
+    for load, value in stretch.items():
+        print(f"model_err_{'m' if load < 0 else 'p'}{abs(load) * 1e9:.0f}na_pct = {value:.4f}")
     if transistors:
         print(f"transistor_err_pct = {transistors['err_pct']:.4f}")
         print(f"transistor_p0 = {transistors['p0']:.0f}")

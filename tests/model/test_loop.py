@@ -1,9 +1,10 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
-from jewelo_model import Analog, Params, Sequencer
+from jewelo_model import Analog, Params, Sequencer, load_params
 from jewelo_model.run import (RunError, agreement_pct, err_pct, estimate_pct, run_loop,
                               window_estimates)
 
@@ -127,3 +128,17 @@ def test_sequencer_counts_match_decisions():
     assert window.n == sum(chunk)
     assert window.p == len(chunk) - sum(chunk)
     assert 300 <= window.length <= 364
+
+
+CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases")
+
+
+def test_recorded_typical_parameters():
+    params = load_params(os.path.join(CASES, "params_typ.json"))
+    assert 19.6 < params.q_up_next_c / params.period_s * 1e9 < 20.4
+    # the transistor loop at +5 nA read +0.39% of span in the same run
+    assert abs(estimate_pct(params, 5e-9, phases=4) - 0.39) < 1.0
+    # calibration cancels the pull-down, so a 10% weaker pull-down leaves the estimate alone
+    params.q_dn_first_c *= 0.9
+    params.q_dn_next_c *= 0.9
+    assert abs(estimate_pct(params, 5e-9, phases=4) - 0.39) < 1.0

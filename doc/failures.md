@@ -113,3 +113,21 @@ So ngspice with the kit's PSP model stops whenever a time step ends inside a reg
 
 ## CI printed zero core-seconds
 .ci/run read `times` through a process substitution, which runs it in a subshell with no children of its own, so the clean-clone run "CI 2026-12-22b" printed 0 + 0 core-seconds after 3275 s. `times` now writes to a file from the script's own shell, and CI fails if that line cannot be read.
+
+## Sense-amplifier noise from one bias point
+The first .noise estimate of decision_ff held the input pair's drains at the voltage they reach when the regeneration starts. At slow the pair is deep in triode there, with a transconductance a thirtieth of its peak, so the input-referred noise came out near 10 mV, far more than a decision sees. The noise is now taken at twelve bias points along one decision of the real cell, each weighted by how much a charge put in at that point moves the decision (benches/decision_noise.sp). At slow that gives 606 uV, and charges put in after the first quarter of the window barely reach the latch.
+
+## Calibration measures lost after a control-block transient
+benches/calibration.sp first ran its transient in a .control block and kept the start-up deck's .meas lines. ngspice evaluated those once after the transient and again at the end of the control block, and the second time lock_cycles read "failed", so `make cal` printed lock_cycles=none. The measures now run as meas commands inside the control block.
+
+## Model bench logs stayed empty while the loop ran
+The model bench started ngspice with its output to a file, so the d_cosim figures and the progress were block-buffered and a 20-minute loop run showed nothing until it ended. It now runs ngspice under `stdbuf -oL`, as signoff does for plain decks.
+
+## Flicker cut into pieces
+The model's first noise generator shaped a new sequence every 4096 periods, which drops every flicker component below 6 Hz, the part that moves a 100 ms window most. It was found in review of the code before any figure was taken. Each run now shapes one sequence as long as the run.
+
+## Stock flow spent its time in detailed routing
+With the platform's settings the logic (about 4,000 standard cells with taps and buffers) took 10.5 minutes on four cores, most of it detailed routing fighting Metal2 conflicts at the pin vias. One free site on each side of every cell in placement and a Metal2 adjustment of 0.6 on top of the 0.3 on every layer cut the detailed routing from about 22 to 9 CPU minutes. Under signoff the flow gets one core and took 14.5 minutes. A lower or higher placement density, two-site padding, Metal4 as the top layer, a higher utilisation and area-driven synthesis did no better.
+
+## No slip moves the noise row
+The model's input-referred noise is 8 to 10 pA at every corner, mostly the counts' own quantization, against 100 pA. A planted slip was sought that moves it past the limit: the pull-down idle path returned to VSS raises it only to 23 pA, and the input stage's own noise would have to grow about fifteenfold. The circuit fault that moves a model figure is therefore aimed at the INL row, which that same slip takes from 0.03% to 1.1% of span.
