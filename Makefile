@@ -57,6 +57,10 @@ model:
 sweep: $(CORE_GDS)
 	$(PYTHON) model/sweep.py --out doc/plots
 
+# datasheet plots from the last `make signoff` and `make cal`
+datasheet-figures:
+	$(PYTHON) doc/figures.py
+
 logic-bench:
 	bash tests/cocotb/run.sh
 
