@@ -2,7 +2,6 @@
 """Datasheet plots from recorded runs: calibration waveforms (make cal) and the estimate
 against load (a signoff run of signoff/jewelo.toml)."""
 import argparse
-import csv
 import glob
 import os
 import sys
@@ -59,15 +58,17 @@ def plot_estimate(run, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # each loop run's post script printed its estimate error; a run that stopped has none
     transistors = {corner: [] for corner in CORNERS}
-    with open(os.path.join(run, "spec", "values.csv")) as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] != "estimate":
-                continue
-            words = dict(word.split("=") for word in row["where"].split()[1:])
-            corner = row["where"].split()[0]
-            load = float(words["iload"].replace("n", "")) if words.get("iload", "0") != "0" else 0.0
-            transistors.setdefault(corner, []).append((load, float(row["value"])))
+    for post in glob.glob(os.path.join(run, "spec", "loop", "*_iload_*", "post.log")):
+        name = os.path.basename(os.path.dirname(post))
+        corner, load = name.split("_iload_")
+        if "sample" in load:
+            continue
+        with open(post) as handle:
+            errors = [line.split("=")[1] for line in handle if line.startswith("err_pct =")]
+        if corner in transistors and errors:
+            transistors[corner].append((0.0 if load == "0" else float(load.rstrip("n")), float(errors[0])))
 
     figure, axis = plt.subplots(figsize=(4.5, 3.2), dpi=110)
     for index, corner in enumerate(CORNERS):

@@ -26,26 +26,55 @@ The loop testbench prints two ripple figures. `ripple_mv` is the limit cycle: RE
 
 ## Results
 
-The figures below are from run "full 2026-12-22d": `signoff run signoff/jewelo.toml` on the circuits and testbenches of this commit, whose spec check took 1289 s on eight cores. The loop and start-up testbenches run the extracted core (with decision_ff, the level shifters and the logic's buffers as hand-written netlists); the block rows run the schematic blocks. The model does not exist yet.
+The datasheet (doc/datasheet.md) has the pins, operating conditions, the results in each view (schematic, extracted layout, model) and the main curves. Every figure below is from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499. The whole-circuit testbenches run the extracted core.
 
-| Figure | Limit | typ | fast | slow |
+| Row | Limit | typ | fast | slow |
 |---|---|---|---|---|
-| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | stops (below) |
-| estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | +0.13 / 0.00 / +0.39 / −0.01% | +0.51 / 0.00 / −0.42 / −1.31% | stops |
-| ripple_mv (limit cycle) | 2 mV | 0.64 mV | 0.40 to 0.60 mV | stops |
-| ripple_raw_mv | 5 mV (own) | 0.89 mV | 2.06 to 2.22 mV | stops |
-| p0, n0 (256-cycle calibration) | | 130, 131 | 126, 130 | 131, 130 (before the stop) |
-| VDDA power at 0 nA | 35 nW at typ | 21.9 nW | 52.5 nW | |
-| lock_cycles after a supply ramp | 16 | 1 | 1 | stops |
-| input stage gain, pole, step at 0.2 mV | 20 dB, 5 kHz, 40 us | 25.9 dB, 42.5 kHz, 2.8 us | 22.4 dB, 161 kHz, 0.83 us | 26.6 dB, 6.5 kHz, 17.5 us |
-| input stage offset, 3 sigma of 30 samples | 10 mV | 3.64 mV | | |
-| decision_ff, 1 mV decision at the input stage's common mode | 10 us | 0.063 us | 0.009 us | 0.56 us |
-| pull-down and pull-up unit current | 20 nA ± 2% | 19.86, 19.87 nA | 19.83, 20.22 nA | 19.90, 19.70 nA |
-| pattern dependence of the unit charge | 0.3% | 0.45% | 0.39% | 0.38% |
+| WE − mean RE, −5 to +10 nA (extracted) | 200 ± 20 mV | 199.91 to 200.09 mV | 199.94 to 200.09 mV | open (tool) |
+| estimate error, −5 to +10 nA (extracted) | ±5% of span | −0.01 to +0.39% | −1.31 to +0.51% | open (tool) |
+| zero-load residual, 8 mismatch samples (extracted) | ±2% of span | −0.53 to +0.04% | | |
+| VDDA power at 0 nA (extracted) | 35 nW | 21.9 nW | | |
+| model against transistors at +5 nA | 3% of span | 0.24% | 0.99% | open (tool) |
+| INL over 100 ms windows (model) | 0.5% of span | 0.035% | 0.031% | open (tool) |
+| input-referred noise, 100 ms (model, .noise estimate) | 100 pA at fast | | 9.3 pA | |
+| logic testbench, reset test, flow | | 0 mismatched of 148 windows; 0 unknown of 848 bits read; 0 routing violations, worst slack 0.265 ns (slow) and 0.085 ns (fast), both hold | | |
 
-Over the eight-sample mismatch run at typical and 0 nA, every sample finished: WE − mean RE was 198.05 to 201.72 mV and the residual after calibration −0.53 to +0.04% of span, with −1.54 to +6.69% uncalibrated beside it. Which runs stop has changed with every change of the testbench or the drawing, none of which touched the circuit: mismatch samples 3 and 4 stopped in run "full 2026-12-22b" and sample 5 in run "full 2026-12-22c", while the slow start-up run, which had locked after 2 cycles, stops now.
+Every slow loop and start-up run stops with "timestep too small" while the sense amplifier decides, and so does the transistor loop inside the model bench. The rows that need them are open in signoff/pending with reasons that start with 'tool:'; Design failures has the attempts and the datasheet the stand-in figures.
 
-Every loop run at the slow corner stops with "timestep too small" while the sense amplifier is deciding, about 0.3 us after a CLK rise (8.58, 14.70, 20.78 and 12.82 ms at −5, 0, +5 and +10 nA, and 16.70 and 3.90 ms at −15 and +15 nA, whose stretch rows are therefore unmeasured), and so does the slow start-up run (1.02 ms). ngspice with the kit's PSP model, which has no Newton limiting, stops when a Newton step runs away during a regeneration, and at slow the decisions take long enough that one in a few hundred does; four recorded attempts did not cure it (Design failures). Those rows stay in signoff/pending with a reason that starts with 'tool:'. What stands in for them is the slow corner of every block row above, the slow start-up of run "full 2026-12-22c" (locked after 2 cycles, one change of drawing earlier), and the part of the slow runs before their stops: four of them calibrated to p0 = 131 and n0 = 130, and the −15, 0 and +5 nA runs held WE − RE at 199.95 to 200.20 mV with a band of 0.77 to 0.93 mV (0.83 to 0.99 mV raw) over the first 102, 49 and 208 periods of their windows (the post script's band reading on each waveform up to two periods before its stop).
+## Loop model
+
+model/jewelo_model is a Python model of the loop that steps once a clock period, on the Randles cell and on cal_cap. Each period starts at a CLK rise, where the comparator decides on a first-order lag of the node it senses (the input stage's output pole), plus its offset and a noise sample. The retimed pulse of that decision starts half a period later and lasts one period, so the first half of each period still carries the previous pulse. A pulse's charge depends on whether it is the first of a run or a later one (the pattern dependence), and on the voltage of out, which moves 40 mV a pulse on cal_cap. The logic is modelled register for register by a Python copy of jewelo_logic (`Sequencer`), so the model calibrates, locks and ends its windows exactly as the RTL does, and the cocotb testbench uses the same copy as its reference.
+
+The model bench (`model` in signoff/jewelo.toml, model/bench.py) runs at each corner. It runs the block testbenches it takes its parameters from through the corner's model header and netlist (benches/sources.sp, cal_switches.sp, input_stage.sp, input_noise.sp and decision_noise.sp), writes them to params.json, runs the whole transistor loop at +5 nA itself, and prints:
+
+| Figure | What it is |
+|---|---|
+| `agree_pct` | the model's estimate error at +5 nA, the mean over 16 start phases of the limit cycle without noise, against the transistor run's, in % of span |
+| `inl_pct` | largest distance from the least-squares line of the mean estimate of eight 100 ms windows, at 16 loads from −5 to +10 nA |
+| `irn_pa` | spread of 300 windows of 100 ms, the worst of −5, 0, +5 and +10 nA |
+
+| Parameter | Taken from |
+|---|---|
+| unit charges, first pulse of a run and later pulses | sources testbench: the isolated pulse and the mean of a run of four, out held at 0.2 V |
+| change of each unit current with out | sources testbench: out at 0.15 and 0.25 V |
+| cal_cap, leakage while calibrating and into the cell | cal_switches testbench (ccal_pf, ccal_drift_pa, leak_ccal_pa) |
+| input stage gain, output pole, offset | input_stage testbench |
+| input stage noise spectrum | input_noise testbench, `.noise` of v(outp,outn) from 10 mHz to 100 MHz at the balance point, referred to RE by the DC gain |
+| decision_ff noise, offset and decision time | decision_noise testbench |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure of the model is an estimate from `.noise`, flicker included. The input stage's spectrum is folded at the 25 kHz sampling rate (what lies above 12.5 kHz is added as a white floor) and shaped into one seeded noise sequence a run, so its flicker part stays correlated across the windows. decision_ff is a dynamic sense amplifier, and its noise is the input pair's `.noise` at twelve bias points along one decision, weighted by how much charge put in at each point moves the decision; the latch devices and the reset kT/C are left out, a few percent of the variance by hand estimate. It is treated as white, one sample a decision.
+
+`make model` runs the model's own tests under pytest (tests/model): a noiseless ideal loop returns its load to within one count at five loads, a pull-up twice as strong halves the estimate while a pull-down twice as strong cancels in Kf, the sign of the load, the timing of the retimed pulse, the offset and the lag, and the parameter file (a missing, garbled, incomplete or non-finite one fails), the measurement helpers (INL, rms, worst of a table in both orders) and the noise shaping.
+
+`make sweep` records two curves of the model and gates nothing. It runs the model's block testbenches at typical and VDDA of 0.45, 0.5 and 0.6 V (the `model_blocks` bench of benches/recorded.toml, the block half of the model bench), then model/sweep.py writes doc/plots/sweep.csv and three PNGs. In run "sweep 2026-12-23" Nf over 100 ms windows rose by 125.8 to 126.2 counts per nA at all three supplies, and the input-referred noise at zero load fell from 64.6 pA rms at 10 ms to 7.0 pA at 100 ms and 0.21 pA at 3 s, a dynamic range over 30 nA (−15 to +15 nA) of 53 dB at 10 ms, 72.7 dB at 100 ms and 103 dB at 3 s.
+
+"Sub-9×29 µm², 1.2 nW, Fully Digital Potentiostat Design for Dopamine Sensing" (Section IV, Results and Discussion) shows the same two curves measured on its chip, and they differ from ours in two ways. Its sensitivity falls as the supply rises (110 pulses per nA at 0.4 V), because its unit currents and its ring oscillator follow the supply. Ours stays flat within 0.3%, because the units are mirrored from the 5 nA bench reference and the clock comes from the bench. Its dynamic range rises with the window as ours does, from 60 dB at 100 ms (33 pA rms, a spread of 3.63 counts, over a 36 nA range) to beyond 85 dB at 3 s. Our model's spread at 100 ms is under one count, close to the quantization floor of the counts, because its only noise is the .noise estimate of the input stage and decision_ff. The electrode, the set-point reference, the supply and the measurement set-up add noise on a chip that the model does not have.
+
+## Logic verification and flow
+
+The cocotb testbench (tests/cocotb, the `logic` bench, on Icarus) drives jewelo_logic with the decisions of the loop model and checks all nine outputs every period against the model's register copy of the logic, and every window's counts, NF and IEST at VALID, and that IEST lies within two counts of the load the model was given. Its cases are windows of 256, 2500 and 75,000 cycles, a cell that drifted by 29.5 mV (+10 nA) or 14.7 mV (−5 nA) while the logic calibrated, reset in the middle of a window and right after one, a comparator stuck down (FAULT, KF 0xFFFF), a cell load the loop cannot follow (FAULT after 4096 periods), calibrations with only one sign after the start marker, WIN_CYCLES of 0, 1, 100 and 127, and nine calibration start phases with the pull-up 1% strong. The reset test (tests/reset, the `reset` bench) reads all 106 output bits eight times, under reset with the clock stopped and running and after a second reset in the middle of activity, with the inputs at x and at known values. flow/run.sh takes the logic through the stock OpenROAD flow of the ihp-sg13g2 platform with the clock at its real 40 us, dn_h and dp_h timed from the falling clk_h edge with the 5 us level-shifter budget plus the clk_h shifter's 0.13 us, and the host pins and outputs at a fifth of the period. It then times the routed design with its extracted parasitics at the slow and fast Liberty corners one at a time with a 5% derate and prints the worse of setup and hold at each. Both corners use the flow's one nominal extraction, since the kit's extraction rules have no corners, and the 5% net derate may not cover the whole RC spread. The flow's own `make lvs` fails as installed, and no check here depends on it.
+
+Planted faults, each a patch on a copy: a sink stack with a shorted device (caught by unit_down), the idle path of the pull-down copies returned to VSS instead of VDDA, which raises the pattern dependence to 11% (caught by the model's inl), the window end compared with > instead of >= (caught by the logic testbench), and, in signoff/core.toml, outp and outn swapped in the drawing (caught by LVS).
 
 ## Crossings of the ranges
 
@@ -72,15 +101,19 @@ Set up and run the whole flow, as CI does:
     python3 -m pip install -r requirements.txt
     make ci
 
-`make ci` builds the logic for d_cosim, runs the unit tests (`make test`), runs `signoff run` on each configuration in signoff/ and prints signoff/pending. The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+`make ci` builds the logic for d_cosim, runs the unit tests (`make test`), runs `signoff run` on each configuration in signoff/ and prints signoff/pending. The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$0, 0.265 ns (slow), 0.085 ns (fast)_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. requirements.txt brings pytest, numpy, matplotlib and cocotb. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core and runs DRC, LVS, extraction and its own row (`signoff run signoff/core.toml`) |
 | `make layout-figure` | redraws layout/core_layout.png |
 | `make typ` | whole potentiostat at typical and +5 nA; prints the RE voltage and the p and n counts |
-| `make cal` | supplies ramp, reset release and calibration on cal_cap; prints lock_cycles, p0, n0 and KF |
-| `make test` | logic testbench in Icarus and the Python unit tests |
+| `make cal` | supplies ramp, reset release, the whole calibration on cal_cap and about 58 periods on the cell, at typical; prints lock_cycles, p0, n0 and KF and writes the waveform that doc/figures.py plots |
+| `make model` | the model's own tests under pytest |
+| `make sweep` | the model's two recorded curves (Nf against load across supply, dynamic range and noise against window length) |
+| `make datasheet-figures` | the calibration and estimate plots of the datasheet, from the last `make signoff` and `make cal` |
+| `make logic-bench`, `make reset-test`, `make flow` | the cocotb testbench, the reset test and the stock flow, as the sign-off runs them |
+| `make test` | logic testbench in Icarus and the Python unit tests, the model's included |
 | `make signoff` | `signoff run` on every configuration |
 | `make ci` | `test`, `signoff` and the pending list |
 
@@ -100,14 +133,16 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 |---|---|
 | cells/ | one SPICE subcircuit a block: input_stage, decision_ff, sources, cal_switches, cal_cap, level_shifter, and the levels above them, core and potentiostat |
 | rtl/ | the logic in SystemVerilog: jewelo_logic, jewelo_lock, jewelo_divider |
-| benches/ | ngspice testbenches, the d_cosim wrapper (benches/cosim) and the loop testbench's post script |
-| tests/ | the Icarus logic testbench and the Python unit tests |
+| benches/ | ngspice testbenches, the d_cosim wrapper (benches/cosim), the loop testbench's post script, and recorded.toml for the runs outside CI (`make cal`, `make sweep`) |
+| model/ | the loop model (jewelo_model), the model bench (bench.py) and the sweep (sweep.py) |
+| flow/ | the stock-flow configuration, constraints and script of the logic |
+| tests/ | the Icarus logic testbench, the cocotb testbench, the reset test, the planted faults and the Python unit tests (tests/model for the model) |
 | layout/ | the klayout.db script that draws the core (draw_core.py, with its helpers in drawing.py) and the plot of it |
 | signoff/ | jewelo.toml and core.toml, the locked limits jewelo.limits.toml and core.limits.toml, and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | datasheet with its plots (doc/plots, drawn by doc/figures.py and model/sweep.py), design review table and design failures |
 
 ## Simulation cost
 
 The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22d", with eight runs sharing the eight cores, one period cost 0.71 to 0.80 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1300 s and 9,091 core-seconds. Two changes brought it there from 1.80 to 2.48 core-seconds a period (run "full 2026-12-22b"), and Design failures has the measurements. The whole-circuit testbenches run at a relative tolerance of 1e-3 instead of the blocks' 1e-4, which took 40% off. Each dummy column of the core is drawn as one device, which leaves 125 transistors in the extracted core instead of 167 and took 14% off. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation.
 
-CI prints its own time and core-seconds at its end. The clean-clone run of this commit's circuits and testbenches ("CI 2026-12-22e") took 1325 s on this eight-core machine and 9,143 + 29 core-seconds (user + system), within the 12,000 budgeted for a 2-core machine, against 2396 s and 17,134 + 52 core-seconds before the two changes above ("CI 2026-12-22c"). Part of the margin comes from the slow runs that stop, since they simulate only part of their periods; at 0.75 core-seconds a period the rest would add about 1,200.
+CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-23" of commit 7b89499 took CI_WALL s on this eight-core machine and CI_CORE core-seconds (user + system). It adds to the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds) the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the planted INL fault, which runs the model bench again at all three corners, the stock flow on one core (about 14.5 minutes), and the cocotb testbench and its fault (about a minute each). CI_BUDGET
