@@ -74,7 +74,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The cocotb testbench (tests/cocotb, the `logic` bench, on Icarus) drives jewelo_logic with the decisions of the loop model and checks all nine outputs every period against the model's register copy of the logic, and every window's counts, NF and IEST at VALID, and that IEST lies within two counts of the load the model was given. Its cases are windows of 256, 2500 and 75,000 cycles, a cell that drifted by 29.5 mV (+10 nA) or 14.7 mV (−5 nA) while the logic calibrated, reset in the middle of a window and right after one, a comparator stuck down (FAULT, KF 0xFFFF), a cell load the loop cannot follow (FAULT after 4096 periods), calibrations with only one sign after the start marker, WIN_CYCLES of 0, 1, 100 and 127, and nine calibration start phases with the pull-up 1% strong. The reset test (tests/reset, the `reset` bench) reads all 106 output bits eight times, under reset with the clock stopped and running and after a second reset in the middle of activity, with the inputs at x and at known values. flow/run.sh takes the logic through the stock OpenROAD flow of the ihp-sg13g2 platform with the clock at its real 40 us, dn_h and dp_h timed from the falling clk_h edge with the 5 us level-shifter budget plus the clk_h shifter's 0.13 us, and the host pins and outputs at a fifth of the period. It then times the routed design with its extracted parasitics at the slow and fast Liberty corners one at a time with a 5% derate and prints the worse of setup and hold at each. Both corners use the flow's one nominal extraction, since the kit's extraction rules have no corners, and the 5% net derate may not cover the whole RC spread. The flow's own `make lvs` fails as installed, and no check here depends on it.
 
-Planted faults, each a patch on a copy: a sink stack with a shorted device (caught by unit_down), the idle path of the pull-down copies returned to VSS instead of VDDA, which raises the pattern dependence to 11% (caught by the model's inl), the window end compared with > instead of >= (caught by the logic testbench), and, in signoff/core.toml, outp and outn swapped in the drawing (caught by LVS).
+Planted faults, each a patch on a copy: a sink stack with a shorted device (caught by unit_down), the idle path of the pull-down copies returned to VSS instead of VDDA, which raises the pattern dependence to 11% (caught by the model's INL at typical and fast, row inl_finished: 0.74% and 1.45% of span against 0.5% in the fault run of "CI 2026-12-23"), the window end compared with > instead of >= (caught by the logic testbench), and, in signoff/core.toml, outp and outn swapped in the drawing (caught by LVS).
 
 ## Crossings of the ranges
 
@@ -145,4 +145,4 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22d", with eight runs sharing the eight cores, one period cost 0.71 to 0.80 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1300 s and 9,091 core-seconds. Two changes brought it there from 1.80 to 2.48 core-seconds a period (run "full 2026-12-22b"), and Design failures has the measurements. The whole-circuit testbenches run at a relative tolerance of 1e-3 instead of the blocks' 1e-4, which took 40% off. Each dummy column of the core is drawn as one device, which leaves 125 transistors in the extracted core instead of 167 and took 14% off. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation.
 
-CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-23" of commit 7b89499 took CI_WALL s on this eight-core machine and CI_CORE core-seconds (user + system). It adds to the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds) the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the planted INL fault, which runs the model bench again at all three corners, the stock flow on one core (about 14.5 minutes), and the cocotb testbench and its fault (about a minute each). CI_BUDGET
+CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-23" of commit 7b89499 ran for 5582 s on this eight-core machine and failed at its last check, because its INL fault was aimed at the locked inl row, which has no value at slow (Design failures). It stopped before printing its core-seconds. Its spec check took 4332 s and its faults 1204 s. This session's machine runs a loop period in 2.15 to 2.51 core-seconds with eight runs sharing, about three times the 0.71 to 0.80 of the previous session's machine for the same circuit and testbench, and that is most of the difference from the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds). The rest is the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the INL fault, which runs the model bench again at typical and fast, the stock flow on one core (about 15 minutes), and the cocotb testbench and its fault (about a minute each). The flow and the model benches now come first in signoff/jewelo.toml, since in that run the flow started after the loop runs and ended the spec check alone for about 15 minutes.
