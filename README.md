@@ -34,7 +34,7 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions, the results
 | estimate error, −5 to +10 nA (extracted) | ±5% of span | −0.01 to +0.39% | −1.31 to +0.51% | open (tool) |
 | zero-load residual, 8 mismatch samples (extracted) | ±2% of span | −0.53 to +0.04% | | |
 | VDDA power at 0 nA (extracted) | 35 nW | 21.9 nW | | |
-| model against transistors at +5 nA | 3% of span | 0.24% | 0.99% | open (tool) |
+| model against transistors at +5 nA | 3% of span | 0.24% | 0.98% | open (tool) |
 | INL over 100 ms windows (model) | 0.5% of span | 0.035% | 0.031% | open (tool) |
 | input-referred noise, 100 ms (model, .noise estimate) | 100 pA at fast | | 9.3 pA | |
 | logic testbench, reset test, flow | | 0 mismatched of 148 windows; 0 unknown of 848 bits read; 0 routing violations, worst slack 0.265 ns (slow) and 0.085 ns (fast), both hold | | |

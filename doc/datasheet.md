@@ -64,7 +64,7 @@ Every figure below comes from run "CI 2026-12-23", the whole of CI on a clean cl
 | WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | extracted | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | no figure (open) |
 | estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | extracted | +0.13 / 0.00 / +0.39 / −0.01% | +0.51 / 0.00 / −0.42 / −1.31% | no figure (open) |
 | estimate error at +5 nA, 16-phase mean | | model | +0.64% | +0.56% | −0.33% (stand-in) |
-| model against transistors at +5 nA | 3% of span | model | 0.24% | 0.99% | no figure (open) |
+| model against transistors at +5 nA | 3% of span | model | 0.24% | 0.98% | no figure (open) |
 | INL, 100 ms windows, −5 to +10 nA (rows inl and inl_finished) | 0.5% of span | model | 0.035% | 0.031% | 0.010% (stand-in) |
 | input-referred noise, 300 windows of 100 ms | 100 pA at fast (40 pA stretch) | model, .noise estimate | 8.2 pA | 9.3 pA | 9.5 pA (stand-in) |
 | zero-load residual, 8 mismatch samples | ±2% of span | extracted | −0.53 to +0.04% | | |
