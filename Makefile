@@ -12,7 +12,7 @@ CORE_CELLS := cells/core.sp cells/input_stage.sp cells/sources.sp cells/cal_swit
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim layout layout-figure typ cal startup-late model sweep logic-bench reset-test flow datasheet-figures \
+.PHONY: all cosim layout layout-figure typ cal startup-late model standin-check sweep logic-bench reset-test flow datasheet-figures \
 	test logic-test signoff pending ci clean
 
 all: cosim
@@ -52,6 +52,12 @@ startup-late: $(COSIM) $(CORE_GDS)
 # loop model: its own tests
 model:
 	$(PYTHON) -m pytest -q tests/model
+
+# the slow stand-in beside what the slow transistor loop runs reached, gating nothing;
+# STANDIN_RUN is a signoff run's spec folder, STANDIN_PARAMS may name other slow parameters
+STANDIN_RUN ?= $(BUILD)/signoff/jewelo/spec
+standin-check:
+	$(PYTHON) model/standin_check.py $(STANDIN_RUN) $(if $(STANDIN_PARAMS),--params $(STANDIN_PARAMS))
 
 # recorded curves of the model, gating nothing: block runs at three supplies, then the model
 sweep: $(CORE_GDS)

@@ -92,3 +92,13 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - high
      - Start-up runs end 40 periods after reset release, once the lock rule has held on cal_cap, and loop runs end at their first VALID. The whole-circuit testbenches use the default 10 fC charge tolerance instead of 1 fC, which gave the same counts and 23% less time per period, and a relative tolerance of 1e-3 instead of 1e-4, which took another 40% off. Each dummy column of the core is one device, which took 14% more. A period still costs 0.71 to 0.80 core-seconds with eight runs sharing the cores, so the cost row of the pending list stays open.
      - The cost per period printed by every loop run, and CI's time and core-seconds in the README.
+   * - D17
+     - The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap is the block's gain, and its mismatch is a gain error. With one 2u x 1u PMOS diode the pull-up had a sigma of 4.0% over 30 samples, which puts a die under two sigma outside the estimate row at +10 nA.
+     - high
+     - The gain testbench delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges. A sixteen-unit PMOS diode gives sigma 2.3% on the schematic and waits for its layout. The budget of 4.5% for the mean and 3 sigma is still missed (Design failures).
+     - Row ``gain_mismatch`` (30 samples at typical), ``bias_recovery`` at every corner, and the unit rows.
+   * - D18
+     - Every slow whole-circuit run stops in a sense-amplifier decision (D10), so the slow rows have no transistor figure.
+     - high
+     - The ``standin`` bench runs only the block testbenches and the model at the corner, and prints the slow loop's figures as model figures. ``make standin-check`` holds the model to what the stopped slow runs reached.
+     - Rows ``re_hold_standin``, ``stability_standin``, ``estimate_standin``, ``function_standin``, ``startup_standin`` and ``inl_standin`` at slow, beside the 'tool:' rows of the pending list.

@@ -5,6 +5,8 @@ a first-order lag of the node it senses (the cell's RE, or cal_cap during calibr
 plus its offset and noise. The retimed pulse of that decision starts half a period
 later, at the CLK fall, and lasts one period, so the first half of every period still
 carries the previous pulse. cal switches at the CLK rise, with the logic's clock.
+Pulses onto cal_cap carry the calibration's own unit charges, which differ a little from
+those onto the cell.
 """
 import math
 
@@ -32,6 +34,7 @@ class Analog:
         self.queue = [UP] * self.slip
         self.pulse = UP
         self.pulse_charge = params.q_up_next_c
+        self.fall_v = self.mean_v = None
         self.use_noise = noise
         self.seed = seed
         self.noise_periods = noise_periods
@@ -39,14 +42,20 @@ class Analog:
         self.noise_index = 0
         self.periods = 0
 
-    # charge of one pulse, on a node at v
-    def charge(self, down, first, v):
+    def charge(self, down, first, v, cal):
+        """Charge of one pulse onto the node it drives, which stands at v when it starts.
+
+        The out slope is taken half way up the pulse's own ramp. On cal_cap that ramp is
+        about 40 mV, and at slow the slope taken at its start put the pull-up 3.5% high."""
         p = self.p
         if down:
-            q = p.q_dn_first_c if first else p.q_dn_next_c
-            return -q * (1.0 + p.dn_slope_per_v * (v - p.vref_v))
-        q = p.q_up_first_c if first else p.q_up_next_c
-        return q * (1.0 + p.up_slope_per_v * (v - p.vref_v))
+            q = -(p.q_dn_first_c if first else p.q_dn_next_c)
+            slope, ratio = p.dn_slope_per_v, p.dn_cal_ratio
+        else:
+            q = p.q_up_first_c if first else p.q_up_next_c
+            slope, ratio = p.up_slope_per_v, p.up_cal_ratio
+        middle = v + 0.5 * q / (p.ccal_f if cal else p.cdl_f)
+        return q * (ratio if cal else 1.0) * (1.0 + slope * (middle - p.vref_v))
 
     def _noise(self):
         if not self.use_noise:
@@ -78,16 +87,23 @@ class Analog:
         slope_tau = (end - start) / self.half * self.tau
         self.sensed = end - slope_tau + (self.sensed - start + slope_tau) * self.decay
 
+    def node_v(self, cal):
+        return self.cap_v if cal else self.cell_v
+
     def step(self, cal):
         """One period from a CLK rise; returns the decision (DOWN or UP) that the logic
-        samples at the next rise."""
+        samples at the next rise. fall_v and mean_v keep the driven node at the CLK fall
+        and its mean over the period."""
+        start = self.node_v(cal)
         decision = self.sensed + self._noise() > self.p.vref_v + self.p.offset_v
         self.queue.append(decision)
         self._half_step(cal)
         applied = self.queue.pop(0)
-        v = self.cap_v if cal else self.cell_v
-        self.pulse_charge = self.charge(applied, applied != self.pulse, v)
+        self.fall_v = self.node_v(cal)
+        self.pulse_charge = self.charge(applied, applied != self.pulse, self.fall_v, cal)
         self.pulse = applied
         self._half_step(cal)
+        # the node moves in straight lines between the rise, the fall and the next rise
+        self.mean_v = 0.25 * (start + 2.0 * self.fall_v + self.node_v(cal))
         self.periods += 1
         return applied

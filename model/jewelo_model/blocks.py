@@ -153,16 +153,35 @@ def out_slope(sources, prefix):
     return (high - low) / (0.1 * nominal)
 
 
-def build_params(sources, switches, stage, noise, decision, spectrum):
+def gain_charges(gain, prefix, p):
+    """Unit charge of a first pulse onto the cell, and the calibration's charge over it
+    with out at 0.2 V, from the gain testbench.
+
+    Its pulses onto cal_cap ramp the capacitor, the pull-up's from vccal_lo and the
+    pull-down's from vccal_hi, so the ratio divides out the out slope at the middle of that
+    ramp as the model applies it. The switches' leakage is in the testbench's charges and
+    is taken out, since the model adds it back."""
+    cal_pc, meas_pc, low, high = need(gain, [f"q_{prefix}_cal_pc", f"q_{prefix}_meas_pc",
+                                             "vccal_lo", "vccal_hi"], "gain")
+    if cal_pc <= 0 or meas_pc <= 0:
+        raise BlockError(f"gain: {prefix} unit charge is not positive")
+    if not 0 < low < high:
+        raise BlockError(f"gain: cal_cap went from {low:g} to {high:g} V under a pull-up pulse")
+    up = prefix == "up"
+    sign = 1.0 if up else -1.0
+    slope = p.up_slope_per_v if up else p.dn_slope_per_v
+    cell = meas_pc * 1e-12 - sign * p.leak_cell_a * p.period_s
+    cal = cal_pc * 1e-12 - sign * p.leak_cal_a * p.period_s
+    middle = (low if up else high) + sign * 0.5 * cell / p.ccal_f
+    return cell, cal / (cell * (1.0 + slope * (middle - p.vref_v)))
+
+
+def build_params(sources, gain, switches, stage, noise, decision, spectrum):
     """Model parameters from the figures of the block runs at one corner."""
     p = Params()
     p.period_s = PERIOD_S
     p.cdl_f = CELL_F
     p.vref_v = 0.2
-    p.q_dn_first_c, p.q_dn_next_c = unit_charges(sources, "dn")
-    p.q_up_first_c, p.q_up_next_c = unit_charges(sources, "up")
-    p.dn_slope_per_v = out_slope(sources, "dn")
-    p.up_slope_per_v = out_slope(sources, "up")
 
     ccal_pf, drift_pa, leak_ccal_pa = need(switches, ["ccal_pf", "ccal_drift_pa", "leak_ccal_pa"],
                                            "cal_switches")
@@ -170,6 +189,17 @@ def build_params(sources, switches, stage, noise, decision, spectrum):
     p.leak_cal_a = drift_pa * 1e-12
     # the open out-ccal switch takes its leakage from the current meant for the cell
     p.leak_cell_a = -leak_ccal_pa * 1e-12
+
+    # unit charges: the scale onto the cell and onto cal_cap from the gain testbench, the
+    # pattern dependence and the out slope from the sources testbench
+    p.dn_slope_per_v = out_slope(sources, "dn")
+    p.up_slope_per_v = out_slope(sources, "up")
+    dn_first, dn_next = unit_charges(sources, "dn")
+    up_first, up_next = unit_charges(sources, "up")
+    dn_cell, p.dn_cal_ratio = gain_charges(gain, "dn", p)
+    up_cell, p.up_cal_ratio = gain_charges(gain, "up", p)
+    p.q_dn_first_c, p.q_dn_next_c = dn_cell, dn_cell * dn_next / dn_first
+    p.q_up_first_c, p.q_up_next_c = up_cell, up_cell * up_next / up_first
 
     gain_db, pole_khz, offset_mv = need(stage, ["gain_db", "pole_khz", "offset_mv"], "input_stage")
     p.gain = 10.0 ** (gain_db / 20.0)

@@ -266,6 +266,11 @@ class Sequencer:
             self.divide_done = self.divide_left == 0
 
     @property
+    def window_open_since(self):
+        """Clock edge at which the running window started, or None before the first."""
+        return self._open_window
+
+    @property
     def iest_signed(self):
         return self.iest - 0x10000 if self.iest >> 15 else self.iest
 

@@ -14,11 +14,14 @@ class Params:
     vref_v: float = 0.2
     cdl_f: float = 4e-9
     ccal_f: float = 20e-12
-    # unit charges on the cell (out at 0.2 V): first pulse of a run, and the rest
+    # unit charges onto the cell (out at 0.2 V): first pulse of a run, and the rest
     q_dn_first_c: float = 0.8e-12
     q_dn_next_c: float = 0.8e-12
     q_up_first_c: float = 0.8e-12
     q_up_next_c: float = 0.8e-12
+    # unit charges onto cal_cap over those onto the cell, out at 0.2 V
+    dn_cal_ratio: float = 1.0
+    up_cal_ratio: float = 1.0
     # relative change of each unit current per volt of out, for the 40 mV steps on cal_cap
     dn_slope_per_v: float = 0.0
     up_slope_per_v: float = 0.0
@@ -54,7 +57,7 @@ class Params:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParameterError(f"{item.name} is not a finite number: {value!r}")
         positive = ("period_s", "cdl_f", "ccal_f", "q_dn_first_c", "q_dn_next_c",
-                    "q_up_first_c", "q_up_next_c", "gain", "pole_hz")
+                    "q_up_first_c", "q_up_next_c", "dn_cal_ratio", "up_cal_ratio", "gain", "pole_hz")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive, got {getattr(self, name)!r}")

@@ -4,9 +4,10 @@ import os
 import numpy as np
 import pytest
 
-from jewelo_model import Analog, Params, Sequencer, load_params
-from jewelo_model.run import (RunError, agreement_pct, err_pct, estimate_pct, run_loop,
-                              window_estimates)
+from jewelo_model import DOWN, UP, Analog, Params, Sequencer, load_params
+from jewelo_model.run import (RunError, agreement_pct, err_pct, estimate_pct, farthest,
+                              lock_cycles, run_for, run_loop, stand_in, window_estimates,
+                              window_re)
 
 COUNT_A = 20e-9 / 256
 
@@ -136,9 +137,109 @@ CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 def test_recorded_typical_parameters():
     params = load_params(os.path.join(CASES, "params_typ.json"))
     assert 19.6 < params.q_up_next_c / params.period_s * 1e9 < 20.4
-    # the transistor loop at +5 nA read +0.39% of span in the same run
+    # the transistor loop at +5 nA read +0.39% of span on the same cells in run "CI 2026-12-23"
     assert abs(estimate_pct(params, 5e-9, phases=4) - 0.39) < 1.0
     # calibration cancels the pull-down, so a 10% weaker pull-down leaves the estimate alone
     params.q_dn_first_c *= 0.9
     params.q_dn_next_c *= 0.9
     assert abs(estimate_pct(params, 5e-9, phases=4) - 0.39) < 1.0
+
+
+@pytest.mark.parametrize("ratio,load_a", [("up", 5e-9), ("up", -5e-9), ("dn", 5e-9), ("dn", -5e-9)])
+def test_calibration_charge_moves_the_estimate(ratio, load_a):
+    # Kf = p0/n0 takes the ratio of the charges onto cal_cap, so a calibration that sees a
+    # unit 2% off misreads every down count of the window by that much
+    params = Params.ideal()
+    setattr(params, f"{ratio}_cal_ratio", 1.02)
+    down_share = (1 + load_a / 20e-9) / 2
+    kf_error = 1 / 1.02 - 1 if ratio == "up" else 0.02
+    expected = kf_error * down_share * 20e-9 / 15e-9 * 100
+    moved = estimate_pct(params, load_a) - estimate_pct(Params.ideal(), load_a)
+    assert moved == pytest.approx(expected, abs=0.2)
+
+
+def test_calibration_charge_leaves_the_cell_alone():
+    params = Params.ideal()
+    params.up_cal_ratio = 1.05
+    analog = Analog(params, noise=False)
+    assert analog.charge(UP, True, 0.2, False) == pytest.approx(0.8e-12)
+    assert analog.charge(UP, True, 0.2 - 0.02, True) == pytest.approx(1.05 * 0.8e-12)
+
+
+def test_out_slope_is_taken_half_way_up_the_pulse():
+    params = Params.ideal()
+    params.up_slope_per_v = 0.5
+    params.dn_slope_per_v = -0.25
+    analog = Analog(params, noise=False)
+    # on cal_cap a 0.8 pC pulse ramps 20 pF by 40 mV, so from 0.18 V its middle is 0.2 V
+    assert analog.charge(UP, False, 0.18, True) == pytest.approx(0.8e-12)
+    assert analog.charge(UP, False, 0.2, True) == pytest.approx(0.8e-12 * 1.01)
+    assert analog.charge(DOWN, False, 0.22, True) == pytest.approx(-0.8e-12)
+    assert analog.charge(DOWN, False, 0.2, True) == pytest.approx(-0.8e-12 * 1.005)
+
+
+def test_period_record_of_a_turn():
+    analog = Analog(Params.ideal(), cell_v=0.2005, noise=False)
+    analog.sensed = 0.2005
+    # the running up pulse adds 0.1 mV in each half, the down pulse from the fall takes it back
+    assert analog.step(False) is DOWN
+    assert analog.fall_v == pytest.approx(0.2006)
+    assert analog.mean_v == pytest.approx((0.2005 + 2 * 0.2006 + 0.2005) / 4)
+
+
+def test_window_re_of_a_known_record():
+    # RE at the falls 0.2, 0.2002, 0.2, 0.1998 V; period means 0.2001, 0.2001, 0.1999
+    record = [(0.3, 0.3), (0.2, 0.2001), (0.2002, 0.2001), (0.2, 0.1999), (0.1998, 0.3)]
+    figures = window_re(record, 1, 4)
+    assert figures["ripple_mv"] == pytest.approx(0.4)
+    assert figures["we_re_mv"] == pytest.approx(1000 * (0.4 - 0.60010 / 3))
+    with pytest.raises(RunError):
+        window_re(record, 1, 5)
+    with pytest.raises(RunError):
+        window_re(record, 3, 3)
+
+
+def test_farthest_in_both_orders():
+    assert farthest([199.0, 201.5], 200.0) == 201.5
+    assert farthest([201.5, 199.0], 200.0) == 201.5
+    assert farthest([-0.3, 0.2], 0.0) == -0.3
+    assert farthest([0.2, -0.3], 0.0) == -0.3
+    with pytest.raises(RunError):
+        farthest([], 0.0)
+
+
+def test_stand_in_band_follows_the_unit_step():
+    ideal = stand_in(Params.ideal(), 0.0, phases=4)
+    # one unit step is 0.8 pC on 4 nF, 0.2 mV, and the limit cycle spans two or three
+    assert ideal["ripple_mv"] in (pytest.approx(0.4), pytest.approx(0.6))
+    assert ideal["err_pct"] == pytest.approx(0.0, abs=0.6)
+    assert abs(ideal["we_re_mv"] - 200.0) <= 0.2
+    params = Params.ideal()
+    params.cdl_f *= 2
+    assert stand_in(params, 0.0, phases=4)["ripple_mv"] == pytest.approx(ideal["ripple_mv"] / 2)
+
+
+def test_stand_in_holds_re_above_the_offset():
+    params = Params.ideal()
+    params.offset_v = 3e-3
+    assert stand_in(params, 5e-9, phases=4)["we_re_mv"] == pytest.approx(197.0, abs=0.3)
+
+
+def test_lock_cycles_from_either_side():
+    # from 10 mV, 40 mV steps on cal_cap cross 0.2 V at the sixth CLK rise, which turns the
+    # pulse at the fall after it
+    assert lock_cycles(Params.ideal(), 0.01) == 6
+    assert lock_cycles(Params.ideal(), 0.39) == 6
+    params = Params.ideal()
+    params.ccal_f *= 2
+    assert lock_cycles(params, 0.01) == 11
+    with pytest.raises(RunError):
+        lock_cycles(Params.ideal(), 0.01, limit=3)
+
+
+def test_run_for_stops_where_it_is_told():
+    record = []
+    sequencer = run_for(Params.ideal(), 5e-9, 200, 0.2, 0.2, record)
+    assert len(record) == 196
+    assert not sequencer.windows
+    assert sequencer.calibrations == []

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from jewelo_model import ParameterError, Params, load_params
+from jewelo_model import DOWN, UP, Analog, ParameterError, Params, load_params
 from jewelo_model import blocks
 from jewelo_model.noise import noise_sequence, sampled_psd
 from jewelo_model.run import RunError, inl_pct, rms_pa, worst
@@ -158,3 +158,60 @@ def test_flicker_noise_wanders():
     means = samples.reshape(64, -1).mean(axis=1)
     # block means of 1/f noise spread far more than those of white noise of the same rms
     assert np.std(means) > 5 * np.std(samples) / np.sqrt(samples.size / 64)
+
+
+def block_figures():
+    """Figures of the six block runs, at typical-like values with steep out slopes."""
+    sources = {"q_dn_pc": 0.790, "q_dn_run4_pc": 0.7915, "q_up_pc": 0.800, "q_up_run4_pc": 0.7985,
+               "i_dn_na": 19.8, "i_dn_015_na": 19.6, "i_dn_025_na": 20.0,
+               "i_up_na": 19.9, "i_up_015_na": 20.3, "i_up_025_na": 18.3}
+    gain = {"q_up_cal_pc": 0.7960, "q_dn_cal_pc": 0.7930, "q_up_meas_pc": 0.8010,
+            "q_dn_meas_pc": 0.7890, "vccal_lo": 0.181, "vccal_hi": 0.221}
+    switches = {"ccal_pf": 20.0, "ccal_drift_pa": 5.0, "leak_ccal_pa": 2.0}
+    stage = {"gain_db": 26.0, "pole_khz": 40.0, "offset_mv": 0.5}
+    noise = {"noise_gain_db": 26.0}
+    decision = {"ff_noise_uv": 500.0, "ff_offset_mv": 1.0, "ff_decide_us": 0.1}
+    freq = np.logspace(-2, 8, 20)
+    return sources, gain, switches, stage, noise, decision, (freq, np.full(20, 1e-7))
+
+
+def test_build_params_takes_the_cell_scale_from_the_gain_testbench():
+    params = blocks.build_params(*block_figures())
+    leak_fc = 2.0e-12 * 40e-6
+    # the cell's first pulse is the CE switch's charge less the leakage the model adds back
+    assert params.q_up_first_c == pytest.approx(0.8010e-12 + leak_fc)
+    assert params.q_dn_first_c == pytest.approx(0.7890e-12 - leak_fc)
+    # the pattern dependence stays the sources testbench's: a run of four averages 0.7985
+    assert params.q_up_next_c / params.q_up_first_c == pytest.approx((4 * 0.7985 - 0.8) / 3 / 0.8)
+
+
+def test_calibration_charges_reproduce_the_gain_testbench():
+    params = blocks.build_params(*block_figures())
+    analog = Analog(params, noise=False)
+    leak_c = params.leak_cal_a * params.period_s
+    # the testbench's alternating pulses onto cal_cap, the pull-up from vccal_lo and the
+    # pull-down from vccal_hi, with the leakage the model adds over each period
+    up = analog.charge(UP, True, 0.181, True) + leak_c
+    down = analog.charge(DOWN, True, 0.221, True) + leak_c
+    assert up == pytest.approx(0.7960e-12, rel=1e-9)
+    assert -down == pytest.approx(0.7930e-12, rel=1e-9)
+    # the pull-up's steep slope is divided out: at out 0.2 V it would carry more
+    assert params.up_cal_ratio * params.q_up_first_c > 0.7960e-12 + leak_c
+
+
+@pytest.mark.parametrize("name", ["q_up_cal_pc", "q_dn_cal_pc", "q_up_meas_pc", "q_dn_meas_pc",
+                                  "vccal_lo", "vccal_hi"])
+def test_missing_gain_figure_fails(name):
+    figures = block_figures()
+    del figures[1][name]
+    with pytest.raises(blocks.BlockError, match=name):
+        blocks.build_params(*figures)
+
+
+@pytest.mark.parametrize("name,value", [("q_up_cal_pc", float("nan")), ("q_dn_meas_pc", -0.79),
+                                        ("vccal_lo", 0.25), ("vccal_hi", 0.0)])
+def test_garbled_gain_figure_fails(name, value):
+    figures = block_figures()
+    figures[1][name] = value
+    with pytest.raises(blocks.BlockError):
+        blocks.build_params(*figures)

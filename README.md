@@ -30,12 +30,13 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions, the results
 
 | Row | Limit | typ | fast | slow |
 |---|---|---|---|---|
-| WE − mean RE, −5 to +10 nA (extracted) | 200 ± 20 mV | 199.91 to 200.09 mV | 199.94 to 200.09 mV | open (tool) |
-| estimate error, −5 to +10 nA (extracted) | ±5% of span | −0.01 to +0.39% | −1.31 to +0.51% | open (tool) |
+| WE − mean RE, −5 to +10 nA (extracted) | 200 ± 20 mV | 199.91 to 200.09 mV | 199.94 to 200.09 mV | open (tool); model stand-in 199.83 to 200.10 mV |
+| estimate error, −5 to +10 nA (extracted) | ±5% of span | −0.01 to +0.39% | −1.31 to +0.51% | open (tool); model stand-in −1.15 to +0.25% |
 | zero-load residual, 8 mismatch samples (extracted) | ±2% of span | −0.53 to +0.04% | | |
 | VDDA power at 0 nA (extracted) | 35 nW | 21.9 nW | | |
 | model against transistors at +5 nA | 3% of span | 0.24% | 0.98% | open (tool) |
-| INL over 100 ms windows (model) | 0.5% of span | 0.035% | 0.031% | open (tool) |
+| INL over 100 ms windows (model) | 0.5% of span | 0.035% | 0.031% | open (tool); stand-in bench 0.012% |
+| pull-up charge on cal_cap, mean and 3σ of 30 mismatch samples | ±4.5% | −10.39 to +13.76% (open) | | |
 | input-referred noise, 100 ms (model, .noise estimate) | 100 pA at fast | | 9.3 pA | |
 | logic testbench, reset test, flow | | 0 mismatched of 148 windows; 0 unknown of 848 bits read; 0 routing violations, worst slack 0.265 ns (slow) and 0.085 ns (fast), both hold | | |
 
@@ -69,6 +70,21 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 `make sweep` records two curves of the model and gates nothing. It runs the model's block testbenches at typical and VDDA of 0.45, 0.5 and 0.6 V (the `model_blocks` bench of benches/recorded.toml, the block half of the model bench), then model/sweep.py writes doc/plots/sweep.csv and three PNGs. In run "sweep 2026-12-23" Nf over 100 ms windows rose by 125.8 to 126.2 counts per nA at all three supplies, and the input-referred noise at zero load fell from 64.6 pA rms at 10 ms to 7.0 pA at 100 ms and 0.21 pA at 3 s, a dynamic range over 30 nA (−15 to +15 nA) of 53 dB at 10 ms, 72.7 dB at 100 ms and 103 dB at 3 s.
 
 "Sub-9×29 µm², 1.2 nW, Fully Digital Potentiostat Design for Dopamine Sensing" (Section IV, Results and Discussion) shows the same two curves measured on its chip, and they differ from ours in two ways. Its sensitivity falls as the supply rises (110 pulses per nA at 0.4 V), because its unit currents and its ring oscillator follow the supply. Ours stays flat within 0.3%, because the units are mirrored from the 5 nA bench reference and the clock comes from the bench. Its dynamic range rises with the window as ours does, from 60 dB at 100 ms (33 pA rms, a spread of 3.63 counts, over a 36 nA range) to beyond 85 dB at 3 s. Our model's spread at 100 ms is under one count, close to the quantization floor of the counts, because its only noise is the .noise estimate of the input stage and decision_ff. The electrode, the set-point reference, the supply and the measurement set-up add noise on a chip that the model does not have.
+
+## Gain and the slow stand-in
+
+The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap sets the gain. The gain testbench (benches/gain.sp, its pulse pattern written by benches/gain_pattern.py) delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges, Kf on each node and the recovery of a pulse after eight of the other sign. In run "gain typ 2026-12-23" (30 mismatch samples at typical) the pull-up charge on cal_cap was 1.68% above 0.8 pC on average with a sigma of 4.03%. With the PMOS diode as sixteen units it was +0.29% and 2.27% on the schematic, still over the row's 4.5%, and that diode is not yet drawn, so the committed circuit keeps the single unit. Design failures has the three attempts and what limits them. Nominal, the gain error is −0.26% at typical, −1.16% at slow and +1.22% at fast.
+
+The slow whole-circuit runs stop in a decision, so the `standin` bench runs the block testbenches and the model alone and prints the slow loop's figures as model rows (`re_hold_standin` and the rest). The model takes its calibration charges from the gain testbench, so the pull-up's error on cal_cap reaches its estimate. `make standin-check` holds it to what the stopped slow transistor runs of run "CI 2026-12-23" reached before they stopped, over the same periods. That check was run on the block parameters of the same circuit:
+
+| Load | Periods of the window reached | p0, transistor / model | n0, transistor / model | WE − mean RE, mV | RE band, mV |
+|---|---|---|---|---|---|
+| −15 nA | 103 | 131 / 129 | 130 / 129 | 200.20 / 200.24 | 0.77 / 0.72 |
+| 0 | 50 | 131 / 129 | 130 / 129 | 200.02 / 200.04 | 0.82 / 0.63 |
+| +5 nA | 209 | 131 / 129 | 130 / 129 | 199.95 / 199.92 | 0.93 / 0.79 |
+| +10 nA | 6 | 131 / 129 | 130 / 129 | 200.00 / 199.90 | 0.29 / 0.49 |
+
+The −5 and +15 nA runs stopped before their windows. The mean RE agrees within 0.1 mV. Kf agrees within one count of p0, and the model's band is up to 0.19 mV narrower, since it has no kickback.
 
 ## Logic verification and flow
 
@@ -145,4 +161,4 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22d", with eight runs sharing the eight cores, one period cost 0.71 to 0.80 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1300 s and 9,091 core-seconds. Two changes brought it there from 1.80 to 2.48 core-seconds a period (run "full 2026-12-22b"), and Design failures has the measurements. The whole-circuit testbenches run at a relative tolerance of 1e-3 instead of the blocks' 1e-4, which took 40% off. Each dummy column of the core is drawn as one device, which leaves 125 transistors in the extracted core instead of 167 and took 14% off. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation.
 
-CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-23" of commit 7b89499 ran for 5582 s on this eight-core machine and failed at its last check, because its INL fault was aimed at the locked inl row, which has no value at slow (Design failures). It stopped before printing its core-seconds. Its spec check took 4332 s and its faults 1204 s. This session's machine runs a loop period in 2.15 to 2.51 core-seconds with eight runs sharing, about three times the 0.71 to 0.80 of the previous session's machine for the same circuit and testbench, and that is most of the difference from the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds). The rest is the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the INL fault, which runs the model bench again at typical and fast, the stock flow on one core (about 15 minutes), and the cocotb testbench and its fault (about a minute each). The flow and the model benches now come first in signoff/jewelo.toml, since in that run the flow started after the loop runs and ended the spec check alone for about 15 minutes.
+CI prints its own time and core-seconds at its end. The landing CI of commit a0b1cff passed in 5112 s on this eight-core machine. Only its time was kept, not its output, so its core-seconds are not known. The clean-clone run "CI 2026-12-23" of commit 7b89499 ran for 5582 s and failed at its last check, because its INL fault was aimed at the locked inl row, which has no value at slow (Design failures). It stopped before printing its core-seconds. Its spec check took 4332 s and its faults 1204 s. This session's machine runs a loop period in 2.15 to 2.51 core-seconds with eight runs sharing, about three times the 0.71 to 0.80 of the previous session's machine for the same circuit and testbench, and that is most of the difference from the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds). The rest is the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the INL fault, which runs the model bench again at typical and fast, the stock flow on one core (about 15 minutes), and the cocotb testbench and its fault (about a minute each). The flow and the model benches come first in signoff/jewelo.toml, so their long single runs overlap the loop runs.

@@ -134,3 +134,14 @@ The model's input-referred noise is 8 to 10 pA at every corner, mostly the count
 
 ## A fault aimed at a row that fails at slow
 The INL fault was first aimed at the locked inl row. In run "CI 2026-12-23" signoff refused it ("spec:inl fails without the fault too, so it can catch nothing"), because that row has no value at slow, where the model bench's transistor loop stops, and CI failed on it after 5582 s. The fault itself moved the model's INL to 0.74% (typical) and 1.45% (fast) of span. It is now aimed at a row of our own, inl_finished, which holds the same 0.5% at typical and fast, the corners whose model bench finishes.
+
+## The gain under mismatch
+The pull-up charge onto cal_cap is the estimate's scale. The gain testbench (benches/gain.sp, 30 mismatch samples at typical, fixed seeds) gave mean +1.68% and sigma 4.03% for the circuit of commit a0b1cff, so the row's figure (mean plus 3 sigma) was 13.8% against 4.5%. A +1 mV gate shift on single devices at typical split the sigma into its sources: the PMOS diode 4.7%, the four copies together 2.5%, the feed stack 1.3% and the reference stack 1.3%, in line with the kit's 2.2 mV·um (PMOS) and 3.9 mV·um (NMOS) threshold mismatch.
+Three attempts were run in a scratch copy, each at typical over 30 samples, with the sources testbench at all three corners:
+1. The diode as sixteen units in four strings of four, same W/L: sigma 2.88% (2.27% in the project's own device order, mean +0.29%, figure 7.09%). Pattern dependence 0.45% typical, 0.36% slow, 0.39% fast, and the unit currents stay inside 2%. It is the design to be drawn next. Its layout was not finished at this stop, so the committed circuit still has the single-unit diode.
+2. As 1 and each copy as two strings of two units: sigma 1.48%, but the copies' drain width doubled and the pattern dependence rose to 0.58% typical and 0.72% slow. With the reference and feed stacks also four times larger, sigma 1.53%; with the diode at 36 units, copies at nine and the larger stacks, sigma 1.21% (figure 4.74%).
+3. Each copy as two units in series (same drain width, W/L 1), the diode as four strings of eight and the reference and feed as two strings of sixteen: sigma 1.94%, mean -1.27% (figure 7.1%), pattern 0.41%, but the pull-up fell to 19.59 nA at slow and 19.55 nA at fast and the pull-down to 19.57 nA at fast, outside the unit rows, because strings of different depth do not match across corners.
+The copies set the floor. Their area must grow about twentyfold to reach the budget, and with the drain width held by the pattern dependence only a longer device can add it, which raises Vsg past what slow at 0.45 V leaves for the feed. A cascode on the copies, or a composite copy with a short wide top device and a long one beneath, is the next step. The gain row stays on the pending list, at 13.8% for the committed circuit and 7.09% for attempt 1.
+
+## Calibration switch gate in the gain testbench
+The first gain testbench drove calb as VDDH minus the 0/1 pattern level instead of VDDH minus cal, so during calibration the CE switch's gate sat at 0.32 V at fast. It leaked 320 pA from the cell into cal_cap and made kf_cal 0.9866 against the transistor loop's 126/130. Probing the currents into out at each device found it. calb is now VDDH minus cal, and the leakage into cal_cap is 1.9 pA at fast.

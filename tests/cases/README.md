@@ -2,4 +2,4 @@
 
 | File | What it is | Written by |
 |---|---|---|
-| params_typ.json | the loop model's block parameters at typical | model/bench.py in the model bench, run "model typ 2026-12-23" (`signoff sim signoff/jewelo.toml model --corner typ`) |
+| params_typ.json | the loop model's block parameters at typical, with the unit charges onto the cell and onto cal_cap from the gain testbench | model/bench.py in the stand-in bench, run "standin typ 2026-12-23c" (`signoff sim signoff/jewelo.toml standin --corner typ`) |
