@@ -26,7 +26,7 @@ The loop testbench prints two ripple figures. `ripple_mv` is the limit cycle: RE
 
 ## Results
 
-The datasheet (doc/datasheet.md) has the pins, operating conditions, the results in each view (schematic, extracted layout, model) and the main curves. Every figure below is from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499. The whole-circuit testbenches run the extracted core.
+The datasheet (doc/datasheet.md) has the pins, operating conditions, the results in each view (schematic, extracted layout, model) and the main curves. Every figure below is from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499, except the model rows, the pull-up charge and the slow stand-ins, which are from run "CI 2026-12-23b" on commit e8b719f, after the model took its calibration charges from the gain testbench. The whole-circuit testbenches run the extracted core.
 
 | Row | Limit | typ | fast | slow |
 |---|---|---|---|---|
@@ -34,10 +34,10 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions, the results
 | estimate error, −5 to +10 nA (extracted) | ±5% of span | −0.01 to +0.39% | −1.31 to +0.51% | open (tool); model stand-in −1.15 to +0.25% |
 | zero-load residual, 8 mismatch samples (extracted) | ±2% of span | −0.53 to +0.04% | | |
 | VDDA power at 0 nA (extracted) | 35 nW | 21.9 nW | | |
-| model against transistors at +5 nA | 3% of span | 0.24% | 0.98% | open (tool) |
-| INL over 100 ms windows (model) | 0.5% of span | 0.035% | 0.031% | open (tool); stand-in bench 0.012% |
+| model against transistors at +5 nA | 3% of span | 0.24% | 0.15% | open (tool) |
+| INL over 100 ms windows (model) | 0.5% of span | 0.024% | 0.029% | open (tool); stand-in bench 0.012% |
 | pull-up charge on cal_cap, mean and 3σ of 30 mismatch samples | ±4.5% | −10.39 to +13.76% (open) | | |
-| input-referred noise, 100 ms (model, .noise estimate) | 100 pA at fast | | 9.3 pA | |
+| input-referred noise, 100 ms (model, .noise estimate) | 100 pA at fast | | 8.2 pA | |
 | logic testbench, reset test, flow | | 0 mismatched of 148 windows; 0 unknown of 848 bits read; 0 routing violations, worst slack 0.265 ns (slow) and 0.085 ns (fast), both hold | | |
 
 Every slow loop and start-up run stops with "timestep too small" while the sense amplifier decides, and so does the transistor loop inside the model bench. The rows that need them are open in signoff/pending with reasons that start with 'tool:'; Design failures has the attempts and the datasheet the stand-in figures.
@@ -56,7 +56,9 @@ The model bench (`model` in signoff/jewelo.toml, model/bench.py) runs at each co
 
 | Parameter | Taken from |
 |---|---|
-| unit charges, first pulse of a run and later pulses | sources testbench: the isolated pulse and the mean of a run of four, out held at 0.2 V |
+| unit charges onto the cell | gain testbench: pulses through the CE switch (q_up_meas_pc, q_dn_meas_pc) |
+| unit charges onto cal_cap, as ratios to those onto the cell | gain testbench: pulses through the calibration switch, referred to 0.2 V by the out slope at the middle of each 40 mV ramp |
+| first pulse of a run against later pulses | sources testbench: the isolated pulse and the mean of a run of four, out held at 0.2 V |
 | change of each unit current with out | sources testbench: out at 0.15 and 0.25 V |
 | cal_cap, leakage while calibrating and into the cell | cal_switches testbench (ccal_pf, ccal_drift_pa, leak_ccal_pa) |
 | input stage gain, output pole, offset | input_stage testbench |
@@ -73,7 +75,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## Gain and the slow stand-in
 
-The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap sets the gain. The gain testbench (benches/gain.sp, its pulse pattern written by benches/gain_pattern.py) delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges, Kf on each node and the recovery of a pulse after eight of the other sign. In run "gain typ 2026-12-23" (30 mismatch samples at typical) the pull-up charge on cal_cap was 1.68% above 0.8 pC on average with a sigma of 4.03%. With the PMOS diode as sixteen units it was +0.29% and 2.27% on the schematic, still over the row's 4.5%, and that diode is not yet drawn, so the committed circuit keeps the single unit. Design failures has the three attempts and what limits them. Nominal, the gain error is −0.26% at typical, −1.16% at slow and +1.22% at fast.
+The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap sets the gain. The gain testbench (benches/gain.sp, its pulse pattern written by benches/gain_pattern.py) delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges, Kf on each node and the recovery of a pulse after eight of the other sign. In run "gain typ 2026-12-23" (30 mismatch samples at typical) the pull-up charge on cal_cap was 1.68% above 0.8 pC on average with a sigma of 4.03%. With the PMOS diode as sixteen units it was +0.29% and 2.27% on the schematic, still over the row's 4.5%, and that diode is drawn (DRC and LVS clean) only on the branch sources-diode-layout, since the loop rows have not yet run on its extracted core, so main keeps the single unit. Design failures has the three attempts and what limits them. Nominal, the gain error is −0.26% at typical, −1.16% at slow and +1.22% at fast.
 
 The slow whole-circuit runs stop in a decision, so the `standin` bench runs the block testbenches and the model alone and prints the slow loop's figures as model rows (`re_hold_standin` and the rest). The model takes its calibration charges from the gain testbench, so the pull-up's error on cal_cap reaches its estimate. `make standin-check` holds it to what the stopped slow transistor runs of run "CI 2026-12-23" reached before they stopped, over the same periods. That check was run on the block parameters of the same circuit:
 
@@ -161,4 +163,4 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22d", with eight runs sharing the eight cores, one period cost 0.71 to 0.80 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1300 s and 9,091 core-seconds. Two changes brought it there from 1.80 to 2.48 core-seconds a period (run "full 2026-12-22b"), and Design failures has the measurements. The whole-circuit testbenches run at a relative tolerance of 1e-3 instead of the blocks' 1e-4, which took 40% off. Each dummy column of the core is drawn as one device, which leaves 125 transistors in the extracted core instead of 167 and took 14% off. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation.
 
-CI prints its own time and core-seconds at its end. The landing CI of commit a0b1cff passed in 5112 s on this eight-core machine. Only its time was kept, not its output, so its core-seconds are not known. The clean-clone run "CI 2026-12-23" of commit 7b89499 ran for 5582 s and failed at its last check, because its INL fault was aimed at the locked inl row, which has no value at slow (Design failures). It stopped before printing its core-seconds. Its spec check took 4332 s and its faults 1204 s. This session's machine runs a loop period in 2.15 to 2.51 core-seconds with eight runs sharing, about three times the 0.71 to 0.80 of the previous session's machine for the same circuit and testbench, and that is most of the difference from the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds). The rest is the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the INL fault, which runs the model bench again at typical and fast, the stock flow on one core (about 15 minutes), and the cocotb testbench and its fault (about a minute each). The flow and the model benches come first in signoff/jewelo.toml, so their long single runs overlap the loop runs.
+CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-23b" of commit e8b719f, with an empty HOME, passed in 4617 s and 28,690 + 195 core-seconds (user + system) on this eight-core machine, with the layout of the sources drawn on a helper branch sharing the cores for part of it. The landing CI of commit a0b1cff passed in 5112 s on this eight-core machine. Only its time was kept, not its output, so its core-seconds are not known. The clean-clone run "CI 2026-12-23" of commit 7b89499 ran for 5582 s and failed at its last check, because its INL fault was aimed at the locked inl row, which has no value at slow (Design failures). It stopped before printing its core-seconds. Its spec check took 4332 s and its faults 1204 s. This session's machine runs a loop period in 2.15 to 2.51 core-seconds with eight runs sharing, about three times the 0.71 to 0.80 of the previous session's machine for the same circuit and testbench, and that is most of the difference from the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds). The rest is the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the INL fault, which runs the model bench again at typical and fast, the stock flow on one core (about 15 minutes), and the cocotb testbench and its fault (about a minute each). The flow and the model benches come first in signoff/jewelo.toml, so their long single runs overlap the loop runs.

@@ -59,16 +59,16 @@ The corners are typical (tt, 0.5 V, 27 °C), slow (ss, 0.45 V, 0 °C, worst-case
 
 Every figure below comes from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499 (`signoff run signoff/jewelo.toml` and `signoff run signoff/core.toml`), unless the table says otherwise. Three views are given. The block testbenches run the schematic blocks. The whole-circuit testbenches run the extracted core (input stage, sources, switches and cal_cap as drawn) with decision_ff, the level shifters and the logic's buffers as hand-written netlists, and the logic in Icarus through d_cosim. The model runs on block parameters that its own bench takes at the same corner.
 
-The slow stand-ins come from the `standin` bench (run "standin slow 2026-12-23") and the pull-up charge from the gain testbench (run "gain typ 2026-12-23"). Both are marked in the table.
+The model rows, the slow stand-ins (the `standin` bench) and the pull-up charge (the gain testbench) come from run "CI 2026-12-23b" on commit e8b719f, where the model takes its calibration charges from the gain testbench. The stand-ins are marked in the table.
 
 | Figure | Limit | View | typ | fast | slow |
 |---|---|---|---|---|---|
 | WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | extracted | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | model stand-in 200.10 / 200.01 / 199.92 / 199.83 mV |
 | estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | extracted | +0.13 / 0.00 / +0.39 / −0.01% | +0.51 / 0.00 / −0.42 / −1.31% | model stand-in −1.15 / −1.03 / −0.77 / +0.25% |
-| estimate error at +5 nA, 16-phase mean | | model | +0.64% | +0.56% | −0.33% (stand-in) |
-| model against transistors at +5 nA | 3% of span | model | 0.24% | 0.98% | no figure (open) |
-| INL, 100 ms windows, −5 to +10 nA (rows inl and inl_finished) | 0.5% of span | model | 0.035% | 0.031% | 0.012% (stand-in bench) |
-| input-referred noise, 300 windows of 100 ms | 100 pA at fast (40 pA stretch) | model, .noise estimate | 8.2 pA | 9.3 pA | 9.5 pA (stand-in) |
+| estimate error at +5 nA, 16-phase mean | | model | +0.16% | −0.27% | −0.33% (stand-in, run "CI 2026-12-23") |
+| model against transistors at +5 nA | 3% of span | model | 0.24% | 0.15% | no figure (open) |
+| INL, 100 ms windows, −5 to +10 nA (rows inl and inl_finished) | 0.5% of span | model | 0.024% | 0.029% | 0.012% (stand-in bench) |
+| input-referred noise, 300 windows of 100 ms | 100 pA at fast (40 pA stretch) | model, .noise estimate | 8.0 pA | 8.2 pA | 9.5 pA (stand-in, run "CI 2026-12-23") |
 | pull-up charge on cal_cap, mean and 3σ of 30 mismatch samples | ±4.5% | schematic | −10.39 to +13.76% (open) | | |
 | zero-load residual, 8 mismatch samples | ±2% of span | extracted | −0.53 to +0.04% | | |
 | uncalibrated residual, same samples | printed | extracted | −1.54 to +6.69% | | |

@@ -145,3 +145,9 @@ The copies set the floor. Their area must grow about twentyfold to reach the bud
 
 ## Calibration switch gate in the gain testbench
 The first gain testbench drove calb as VDDH minus the 0/1 pattern level instead of VDDH minus cal, so during calibration the CE switch's gate sat at 0.32 V at fast. It leaked 320 pA from the cell into cal_cap and made kf_cal 0.9866 against the transistor loop's 126/130. Probing the currents into out at each device found it. calb is now VDDH minus cal, and the leakage into cal_cap is 1.9 pA at fast.
+
+## Thirty samples give a loose sigma
+The same single-diode circuit gave a pull-up sigma of 4.03%, 5.9% and 7.4% over 30 samples when only the order of its devices in the netlist changed, since each order hands the seeds' draws to other devices. The device-by-device estimate is 5.6%. A design must therefore sit well inside the 4.5% of the gain row, not just inside it on the project's own draws, and the attempts were compared by that estimate as well as by their 30-sample figures.
+
+## A mismatch loop run stopped at typical
+The loop testbench at typical and +10 nA on the schematic, with mismatch seed 16 and the sixteen-unit diode, stopped with "timestep too small" at 11.48 ms ("trouble with node vref"). The same run with the single-unit diode finished. Its waveform was not examined and the circuit was not bisected before the end of the session, so the cause is unknown. The run is open under gain-loop-check, and the branch with the new diode is not merged until it is understood.
