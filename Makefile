@@ -12,7 +12,7 @@ CORE_CELLS := cells/core.sp cells/input_stage.sp cells/sources.sp cells/cal_swit
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim layout layout-figure typ cal startup-late model standin-check sweep logic-bench reset-test flow datasheet-figures \
+.PHONY: all cosim layout layout-figure typ cal startup-late model standin-check worst-die sweep logic-bench reset-test flow datasheet-figures \
 	test logic-test signoff pending ci clean
 
 all: cosim
@@ -58,6 +58,10 @@ model:
 STANDIN_RUN ?= $(BUILD)/signoff/jewelo/spec
 standin-check:
 	$(PYTHON) model/standin_check.py $(STANDIN_RUN) $(if $(STANDIN_PARAMS),--params $(STANDIN_PARAMS))
+
+# the loop at typical and +10 nA on the die whose pull-up lies furthest from nominal, gating nothing
+worst-die: $(COSIM)
+	$(PYTHON) benches/worst_die.py --out $(BUILD)/worst_die
 
 # recorded curves of the model, gating nothing: block runs at three supplies, then the model
 sweep: $(CORE_GDS)

@@ -95,8 +95,8 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - D17
      - The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap is the block's gain, and its mismatch is a gain error. With one 2u x 1u PMOS diode the pull-up had a sigma of 4.0% over 30 samples, which puts a die under two sigma outside the estimate row at +10 nA.
      - high
-     - The gain testbench delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges. A sixteen-unit PMOS diode gives sigma 2.3% on the schematic and waits for its layout. The budget of 4.5% for the mean and 3 sigma is still missed (Design failures).
-     - Row ``gain_mismatch`` (30 samples at typical), ``bias_recovery`` at every corner, and the unit rows.
+     - The gain testbench delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges. A sixteen-unit PMOS diode gives sigma 2.3% on the schematic and was drawn, but the loop runs on its extracted core stopped in most decisions that ended them, so the design keeps one unit. The budget of 4.5% for the mean and 3 sigma is still missed (Design failures); on the sample furthest out the loop misses the estimate row at +10 nA (-7.10% of span).
+     - Row ``gain_mismatch`` (30 samples at typical), ``bias_recovery`` at every corner, the unit rows, and ``make worst-die`` outside CI.
    * - D18
      - Every slow whole-circuit run stops in a sense-amplifier decision (D10), so the slow rows have no transistor figure.
      - high

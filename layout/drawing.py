@@ -279,13 +279,12 @@ class Channel:
 
     def __init__(self, nets, bottom, quiet=(), shield=None, spaced=()):
         nets = [net for index, net in enumerate(nets) if net is None or net not in nets[:index]]
-        self.shields = []
+        extra = object()  # a supply track put in as a shield, not the net's own track
         # Each bias line runs between two supply tracks, so no other track lies beside it.
         calm = [net for net in nets if net in quiet]
         if calm:
             rest = [net for net in nets if net not in quiet and net != shield]
-            nets = [shield] + [net for one in calm for net in (one, shield)] + rest
-            self.shields = [(shield, snap(bottom + 0.45 + PITCH * 2 * index)) for index in range(len(calm))]
+            nets = [extra] + [net for one in calm for net in (one, extra)][:-1] + [shield] + rest
         # Spaced nets keep an empty track on each side, which cuts their load far more than
         # a shield beside them would, and a supply track lies between any two of them.
         apart = [net for net in nets if net in spaced]
@@ -293,10 +292,11 @@ class Channel:
             rest = [net for net in nets if net not in spaced]
             order = [None, apart[0], None]
             for one in apart[1:]:
-                self.shields.append((shield, snap(bottom + 0.45 + PITCH * len(order))))
-                order += [shield, None, one, None]
+                order += [extra, None, one, None]
             nets = order + rest
-        self.nets = nets
+        self.shields = [(shield, snap(bottom + 0.45 + PITCH * index)) for index, net in enumerate(nets)
+                        if net is extra]
+        self.nets = [shield if net is extra else net for net in nets]
         self.bottom = bottom
         self.top = snap(bottom + PITCH * len(self.nets) + 0.3)
 
@@ -413,9 +413,10 @@ def draw_array(sheet, array, x0, y):
     return terminals, snap(top_tap_y + 0.78), right
 
 
-def draw_row(sheet, groups, x0, y, quiet=(), spaced=()):
+def draw_row(sheet, groups, x0, y, quiet=(), spaced=(), bridged=()):
     """One row of groups from x0, above a gate channel that starts at y. Returns the gate channel
-    with its terminals, the terminals that go up, the row's top and its right end."""
+    with its terminals, the terminals that go up, the row's top and its right end. Nets in
+    bridged join neighbouring devices in Metal1 (series nodes)."""
     x, spans = x0, []
     for group in groups:
         start = x
@@ -440,10 +441,19 @@ def draw_row(sheet, groups, x0, y, quiet=(), spaced=()):
         down.append((start + 0.45, strip.center().y, group.well))
         placed = [place_mos(sheet, unit.mos, px, bottom, unit.left, unit.gate, unit.right)
                   for unit, px in zip(group.units, positions)]
-        for one in placed:
+        # A series node between two neighbours of one height is a Metal1 bridge over the gap
+        # at the pad level, and takes no track in the channel.
+        joined = set()
+        for index, (one, other) in enumerate(zip(placed, placed[1:])):
+            net = one.nets["right"]
+            if net in bridged and other.nets["left"] == net and one.top == other.top:
+                sheet.rect("Metal1", one.right_x - 0.15, one.top - 0.2, other.left_x + 0.15, one.top + 0.3, net)
+                joined |= {(index, "right"), (index + 1, "left")}
+        for index, one in enumerate(placed):
             down.append(gate_via(sheet, one) + (one.nets["gate"],))
-            up.append(sd_pad(sheet, one, "left") + (one.nets["left"],))
-            up.append(sd_pad(sheet, one, "right") + (one.nets["right"],))
+            for side in ("left", "right"):
+                if (index, side) not in joined:
+                    up.append(sd_pad(sheet, one, side) + (one.nets[side],))
             top = max(top, one.top)
         if group.kind == "pmos":
             # One well and one pSD over the group. The PCells' own pSD pieces leave notches
@@ -455,13 +465,13 @@ def draw_row(sheet, groups, x0, y, quiet=(), spaced=()):
     return (gate_channel, down), up, snap(top + 0.3), right
 
 
-def draw_block(sheet, rows, pins, quiet=(), spaced=()):
+def draw_block(sheet, rows, pins, quiet=(), spaced=(), bridged=()):
     """Rows from the bottom up, each a list of Groups or an Array, then their channels and a spine.
     Rows end flush on the right, the spine's side, which keeps tracks short.
 
     Nets in pins leave the block: their tracks run on to the block's right edge, listed in sheet.ends.
     Nets in quiet run between supply tracks and beside empty columns, nets in spaced between
-    empty tracks."""
+    empty tracks, nets in bridged only between neighbours in Metal1."""
     channels, y, right = [], 0.0, 0.0
     widths = [array_width(row) if isinstance(row, Array) else row_width(row) for row in rows]
     for row, width in zip(rows, widths):
@@ -470,7 +480,7 @@ def draw_block(sheet, rows, pins, quiet=(), spaced=()):
             up, top, row_right = draw_array(sheet, row, x0, y)
             shield = row.ground
         else:
-            below, up, top, row_right = draw_row(sheet, row, x0, y, quiet, spaced)
+            below, up, top, row_right = draw_row(sheet, row, x0, y, quiet, spaced, bridged)
             channels.append(below)
             shield = row[0].well
         channel = Channel([net for _, _, net in up], top, quiet, shield, spaced)

@@ -75,7 +75,16 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## Gain and the slow stand-in
 
-The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap sets the gain. The gain testbench (benches/gain.sp, its pulse pattern written by benches/gain_pattern.py) delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges, Kf on each node and the recovery of a pulse after eight of the other sign. In run "gain typ 2026-12-23" (30 mismatch samples at typical) the pull-up charge on cal_cap was 1.68% above 0.8 pC on average with a sigma of 4.03%. With the PMOS diode as sixteen units it was +0.29% and 2.27% on the schematic, still over the row's 4.5%, and that diode is drawn (DRC and LVS clean) only on the branch sources-diode-layout, since the loop rows have not yet run on its extracted core, so main keeps the single unit. Design failures has the three attempts and what limits them. Nominal, the gain error is −0.26% at typical, −1.16% at slow and +1.22% at fast.
+The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap sets the gain. The gain testbench (benches/gain.sp, its pulse pattern written by benches/gain_pattern.py) delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges, Kf on each node and the recovery of a pulse after eight of the other sign. In run "gain typ 2026-12-23" (30 mismatch samples at typical) the pull-up charge on cal_cap was 1.68% above 0.8 pC on average with a sigma of 4.03%. With the PMOS diode as sixteen units it was +0.29% and 2.26% on the schematic (figure 7.06%, run "gain diode16 2026-12-23"), still over the row's 4.5%. That diode was drawn, DRC and LVS clean, but the loop runs on its extracted core stopped with "timestep too small" in 7 of the 10 that ended, while the single-unit circuit finished all 14 of its typical runs on the same machine, so the design keeps the single unit and doc/attempts/diode16.patch keeps the sixteen-unit circuit with its drawing. Design failures has the three attempts, the stopped runs and what limits them. Nominal, the gain error is −0.26% at typical, −1.16% at slow and +1.22% at fast.
+
+`make worst-die` (benches/worst_die.py) shows what the gain error does to the loop. It runs the gain testbench's 30 samples at typical, takes the sample whose pull-up charge on cal_cap lies furthest from nominal, reads the drawn w, l, delvto and factuo of that sample's source devices, checks that the nominal gain testbench with only those devices altered gives the sample's charge back, and runs the schematic loop at typical and +10 nA as drawn and with those sources (every other device nominal). Its reading is tested in tests/test_worst_die.py.
+
+| Circuit | Sample furthest out | Its pull-up on cal_cap | Estimate at +10 nA, as drawn | Estimate at +10 nA, that die's sources |
+|---|---|---|---|---|
+| single-unit diode (the design), run "worst die 2026-12-23" | 16 | +11.36% (0.8885 against 0.7979 pC) | −0.27% of span | −7.10% of span |
+| sixteen-unit diode (doc/attempts/diode16.patch), run "worst die diode16 2026-12-23" | 16 | +8.07% (0.8581 against 0.7940 pC) | +0.25% of span | −4.03% of span |
+
+On its own worst sample the design misses the estimate row's ±5% at +10 nA, as the gain row's 13.76% says it would; the sixteen-unit diode's worst sample stays inside it.
 
 The slow whole-circuit runs stop in a decision, so the `standin` bench runs the block testbenches and the model alone and prints the slow loop's figures as model rows (`re_hold_standin` and the rest). The model takes its calibration charges from the gain testbench, so the pull-up's error on cal_cap reaches its estimate. `make standin-check` holds it to what the stopped slow transistor runs of run "CI 2026-12-23" reached before they stopped, over the same periods. That check was run on the block parameters of the same circuit:
 
@@ -128,6 +137,7 @@ Set up and run the whole flow, as CI does:
 | `make typ` | whole potentiostat at typical and +5 nA; prints the RE voltage and the p and n counts |
 | `make cal` | supplies ramp, reset release, the whole calibration on cal_cap and about 58 periods on the cell, at typical; prints lock_cycles, p0, n0 and KF and writes the waveform that doc/figures.py plots |
 | `make model` | the model's own tests under pytest |
+| `make worst-die` | the gain testbench's 30 samples, then the schematic loop at typical and +10 nA as drawn and with the sources of the sample whose pull-up lies furthest from nominal; prints both estimate errors |
 | `make sweep` | the model's two recorded curves (Nf against load across supply, dynamic range and noise against window length) |
 | `make datasheet-figures` | the calibration and estimate plots of the datasheet, from the last `make signoff` and `make cal` |
 | `make logic-bench`, `make reset-test`, `make flow` | the cocotb testbench, the reset test and the stock flow, as the sign-off runs them |
@@ -151,13 +161,13 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 |---|---|
 | cells/ | one SPICE subcircuit a block: input_stage, decision_ff, sources, cal_switches, cal_cap, level_shifter, and the levels above them, core and potentiostat |
 | rtl/ | the logic in SystemVerilog: jewelo_logic, jewelo_lock, jewelo_divider |
-| benches/ | ngspice testbenches, the d_cosim wrapper (benches/cosim), the loop testbench's post script, and recorded.toml for the runs outside CI (`make cal`, `make sweep`) |
+| benches/ | ngspice testbenches, the d_cosim wrapper (benches/cosim), the loop testbench's post script, the worst-die check (worst_die.py), and recorded.toml for the runs outside CI (`make cal`, `make sweep`) |
 | model/ | the loop model (jewelo_model), the model bench (bench.py) and the sweep (sweep.py) |
 | flow/ | the stock-flow configuration, constraints and script of the logic |
 | tests/ | the Icarus logic testbench, the cocotb testbench, the reset test, the planted faults and the Python unit tests (tests/model for the model) |
 | layout/ | the klayout.db script that draws the core (draw_core.py, with its helpers in drawing.py) and the plot of it |
 | signoff/ | jewelo.toml and core.toml, the locked limits jewelo.limits.toml and core.limits.toml, and the pending list |
-| doc/ | datasheet with its plots (doc/plots, drawn by doc/figures.py and model/sweep.py), design review table and design failures |
+| doc/ | datasheet with its plots (doc/plots, drawn by doc/figures.py and model/sweep.py), design review table, design failures, and doc/attempts, designs tried and kept out, as patches |
 
 ## Simulation cost
 

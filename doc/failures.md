@@ -138,7 +138,7 @@ The INL fault was first aimed at the locked inl row. In run "CI 2026-12-23" sign
 ## The gain under mismatch
 The pull-up charge onto cal_cap is the estimate's scale. The gain testbench (benches/gain.sp, 30 mismatch samples at typical, fixed seeds) gave mean +1.68% and sigma 4.03% for the circuit of commit a0b1cff, so the row's figure (mean plus 3 sigma) was 13.8% against 4.5%. A +1 mV gate shift on single devices at typical split the sigma into its sources: the PMOS diode 4.7%, the four copies together 2.5%, the feed stack 1.3% and the reference stack 1.3%, in line with the kit's 2.2 mV·um (PMOS) and 3.9 mV·um (NMOS) threshold mismatch.
 Three attempts were run in a scratch copy, each at typical over 30 samples, with the sources testbench at all three corners:
-1. The diode as sixteen units in four strings of four, same W/L: sigma 2.88% (2.27% in the project's own device order, mean +0.29%, figure 7.09%). Pattern dependence 0.45% typical, 0.36% slow, 0.39% fast, and the unit currents stay inside 2%. It is the design to be drawn next. Its layout was not finished at this stop, so the committed circuit still has the single-unit diode.
+1. The diode as sixteen units in four strings of four, same W/L: sigma 2.88% (2.27% in the project's own device order, mean +0.29%, figure 7.09%). Pattern dependence 0.45% typical, 0.36% slow, 0.39% fast, and the unit currents stay inside 2%. It was drawn, but the loop runs on its extracted core stop (below), so it is not in the design; doc/attempts/diode16.patch holds it.
 2. As 1 and each copy as two strings of two units: sigma 1.48%, but the copies' drain width doubled and the pattern dependence rose to 0.58% typical and 0.72% slow. With the reference and feed stacks also four times larger, sigma 1.53%; with the diode at 36 units, copies at nine and the larger stacks, sigma 1.21% (figure 4.74%).
 3. Each copy as two units in series (same drain width, W/L 1), the diode as four strings of eight and the reference and feed as two strings of sixteen: sigma 1.94%, mean -1.27% (figure 7.1%), pattern 0.41%, but the pull-up fell to 19.59 nA at slow and 19.55 nA at fast and the pull-down to 19.57 nA at fast, outside the unit rows, because strings of different depth do not match across corners.
 The copies set the floor. Their area must grow about twentyfold to reach the budget, and with the drain width held by the pattern dependence only a longer device can add it, which raises Vsg past what slow at 0.45 V leaves for the feed. A cascode on the copies, or a composite copy with a short wide top device and a long one beneath, is the next step. The gain row stays on the pending list, at 13.8% for the committed circuit and 7.09% for attempt 1.
@@ -150,4 +150,11 @@ The first gain testbench drove calb as VDDH minus the 0/1 pattern level instead 
 The same single-diode circuit gave a pull-up sigma of 4.03%, 5.9% and 7.4% over 30 samples when only the order of its devices in the netlist changed, since each order hands the seeds' draws to other devices. The device-by-device estimate is 5.6%. A design must therefore sit well inside the 4.5% of the gain row, not just inside it on the project's own draws, and the attempts were compared by that estimate as well as by their 30-sample figures.
 
 ## A mismatch loop run stopped at typical
-The loop testbench at typical and +10 nA on the schematic, with mismatch seed 16 and the sixteen-unit diode, stopped with "timestep too small" at 11.48 ms ("trouble with node vref"). The same run with the single-unit diode finished. Its waveform was not examined and the circuit was not bisected before the end of the session, so the cause is unknown. The run is open under gain-loop-check, and the branch with the new diode is not merged until it is understood.
+The loop testbench at typical and +10 nA on the schematic, with mismatch seed 16 over the whole die and the sixteen-unit diode, stopped with "timestep too small" at 11.48 ms ("trouble with node vref"). The same run with the single-unit diode finished. The next section has what was found after.
+
+## The sixteen-unit diode and the loop runs
+The sixteen-unit diode (attempt 1 above) was drawn: its four strings of four sit two on each side of the four copies, so that diode and copies share one centroid, each string's series nodes bridged in Metal1 between neighbours, and the inverter of dn at the row's far end. A first cut ran the source and dnb tracks side by side and coupled 9.2 fF between them (5.2 fF before); dnb now keeps an empty track on each side, which left 2.1 fF. Asking for that spacing in a channel that also holds bias lines put the extra supply tracks in the wrong places, and the layout script's own spacing check stopped on a VSS track against ibias: the channel now places its shield tracks after both orderings, and the core of the committed circuit comes out shape for shape as before. `make layout` then gave SIGNOFF PASS (DRC, LVS, core_unit_current 1.08% at slow, the output-swap fault caught), with the core still 129.5 x 124.2 um and node source at 23.8 fF (21.7 fF before).
+
+The loop testbench on that extracted core at typical and fast (`signoff sim signoff/jewelo.toml loop --corner typ` and `--corner fast`, both at once, 16 ngspice runs on 8 cores, run "diode16 loop 2026-12-23") stopped with "timestep too small" in 7 of the 10 runs that ended: typical +10 nA at 3.62 ms, typical -15 nA at 23.86 ms ("trouble with node vref"), typical mismatch samples 2 and 4, fast samples 4, 5 and 7; typical +15 nA and fast -15 and +15 nA finished. The other runs hit signoff's time-out because the two sets shared the cores. The committed circuit, drawn and run the same way at typical on the same machine (run "single diode loop 2026-12-23"), finished all 14 runs, samples 2 and 4 included, with every typical row met as in CI. A repro of the typical +10 nA stop (the same deck with every node saved from 3.615 ms, same time step control, 392 s) stopped at the same time point, 0.42 us after a CLK rise: the sense amplifier was regenerating (o2 rising through 0.33 V, setb falling through 0.22 V) while the clock level shifter's slow node x rose from -0.21 V, the pattern of the slow-corner stops above. The sources' nodes (pbias, source, ibias) were still over the last steps. A first repro with the window given as tstart and tstop ran through, because ngspice's default largest step is a fiftieth of that span, so the repro keeps the original tran line.
+
+So the stop is the known one of ngspice with the kit's PSP model during a decision, but it came in most runs with the new diode and in none with the old, and no mechanism in the sources was found that links them. The diode as four parallel 2u x 4u devices, which has the same area and no series nodes, gave a pull-up of 14.9 to 16.5 nA at the three corners (the longer device's threshold differs from the copies'), so it is no way round. The committed design keeps the single-unit diode, whose loop rows are met, and the sixteen-unit diode with its drawing is kept as doc/attempts/diode16.patch. The gain row stays at 13.76%.
