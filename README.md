@@ -173,4 +173,4 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 
 The loop testbench prints the ngspice analysis time of its own run divided by the periods it simulated (`core_s_per_period`); it runs until the first VALID, about 585 periods. In run "full 2026-12-22d", with eight runs sharing the eight cores, one period cost 0.71 to 0.80 core-seconds at typical and fast, against a budget of 0.3 (0.7 at slow), and the whole `signoff run signoff/jewelo.toml` took 1300 s and 9,091 core-seconds. Two changes brought it there from 1.80 to 2.48 core-seconds a period (run "full 2026-12-22b"), and Design failures has the measurements. The whole-circuit testbenches run at a relative tolerance of 1e-3 instead of the blocks' 1e-4, which took 40% off. Each dummy column of the core is drawn as one device, which leaves 125 transistors in the extracted core instead of 167 and took 14% off. Most of a period's time points still lie within 0.3 us of the two clock edges, where the clock path, the sense amplifier, three level shifters and the switching sources all move, and 93% of the time is device evaluation.
 
-CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-23b" of commit e8b719f, with an empty HOME, passed in 4617 s and 28,690 + 195 core-seconds (user + system) on this eight-core machine, with the layout of the sources drawn on a helper branch sharing the cores for part of it. The landing CI of commit a0b1cff passed in 5112 s on this eight-core machine. Only its time was kept, not its output, so its core-seconds are not known. The clean-clone run "CI 2026-12-23" of commit 7b89499 ran for 5582 s and failed at its last check, because its INL fault was aimed at the locked inl row, which has no value at slow (Design failures). It stopped before printing its core-seconds. Its spec check took 4332 s and its faults 1204 s. This session's machine runs a loop period in 2.15 to 2.51 core-seconds with eight runs sharing, about three times the 0.71 to 0.80 of the previous session's machine for the same circuit and testbench, and that is most of the difference from the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds). The rest is the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the INL fault, which runs the model bench again at typical and fast, the stock flow on one core (about 15 minutes), and the cocotb testbench and its fault (about a minute each). The flow and the model benches come first in signoff/jewelo.toml, so their long single runs overlap the loop runs.
+CI prints its own time and core-seconds at its end. The clean-clone run "CI 2026-12-23c" of commit 21134ff, with an empty HOME and nothing else running, passed in 4348 s and 27,760 + 184 core-seconds (user + system); its spec check took 3399 s and its faults 905 s. The clean-clone run "CI 2026-12-23b" of commit e8b719f, with an empty HOME, passed in 4617 s and 28,690 + 195 core-seconds (user + system) on this eight-core machine, with the layout of the sources drawn on a helper branch sharing the cores for part of it. The landing CI of commit a0b1cff passed in 5112 s on this eight-core machine. Only its time was kept, not its output, so its core-seconds are not known. The clean-clone run "CI 2026-12-23" of commit 7b89499 ran for 5582 s and failed at its last check, because its INL fault was aimed at the locked inl row, which has no value at slow (Design failures). It stopped before printing its core-seconds. Its spec check took 4332 s and its faults 1204 s. This session's machine runs a loop period in 2.15 to 2.51 core-seconds with eight runs sharing, about three times the 0.71 to 0.80 of the previous session's machine for the same circuit and testbench, and that is most of the difference from the previous run "CI 2026-12-22e" (1325 s, 9,143 + 29 core-seconds). The rest is the model bench at three corners, each with its own transistor loop at +5 nA (the slow one stops like the other slow loop runs), the INL fault, which runs the model bench again at typical and fast, the stock flow on one core (about 15 minutes), and the cocotb testbench and its fault (about a minute each). The flow and the model benches come first in signoff/jewelo.toml, so their long single runs overlap the loop runs.
