@@ -413,10 +413,9 @@ def draw_array(sheet, array, x0, y):
     return terminals, snap(top_tap_y + 0.78), right
 
 
-def draw_row(sheet, groups, x0, y, quiet=(), spaced=(), bridged=()):
+def draw_row(sheet, groups, x0, y, quiet=(), spaced=()):
     """One row of groups from x0, above a gate channel that starts at y. Returns the gate channel
-    with its terminals, the terminals that go up, the row's top and its right end. Nets in
-    bridged join neighbouring devices in Metal1 (series nodes)."""
+    with its terminals, the terminals that go up, the row's top and its right end."""
     x, spans = x0, []
     for group in groups:
         start = x
@@ -441,19 +440,10 @@ def draw_row(sheet, groups, x0, y, quiet=(), spaced=(), bridged=()):
         down.append((start + 0.45, strip.center().y, group.well))
         placed = [place_mos(sheet, unit.mos, px, bottom, unit.left, unit.gate, unit.right)
                   for unit, px in zip(group.units, positions)]
-        # A series node between two neighbours of one height is a Metal1 bridge over the gap
-        # at the pad level, and takes no track in the channel.
-        joined = set()
-        for index, (one, other) in enumerate(zip(placed, placed[1:])):
-            net = one.nets["right"]
-            if net in bridged and other.nets["left"] == net and one.top == other.top:
-                sheet.rect("Metal1", one.right_x - 0.15, one.top - 0.2, other.left_x + 0.15, one.top + 0.3, net)
-                joined |= {(index, "right"), (index + 1, "left")}
-        for index, one in enumerate(placed):
+        for one in placed:
             down.append(gate_via(sheet, one) + (one.nets["gate"],))
-            for side in ("left", "right"):
-                if (index, side) not in joined:
-                    up.append(sd_pad(sheet, one, side) + (one.nets[side],))
+            up.append(sd_pad(sheet, one, "left") + (one.nets["left"],))
+            up.append(sd_pad(sheet, one, "right") + (one.nets["right"],))
             top = max(top, one.top)
         if group.kind == "pmos":
             # One well and one pSD over the group. The PCells' own pSD pieces leave notches
@@ -465,13 +455,13 @@ def draw_row(sheet, groups, x0, y, quiet=(), spaced=(), bridged=()):
     return (gate_channel, down), up, snap(top + 0.3), right
 
 
-def draw_block(sheet, rows, pins, quiet=(), spaced=(), bridged=()):
+def draw_block(sheet, rows, pins, quiet=(), spaced=()):
     """Rows from the bottom up, each a list of Groups or an Array, then their channels and a spine.
     Rows end flush on the right, the spine's side, which keeps tracks short.
 
     Nets in pins leave the block: their tracks run on to the block's right edge, listed in sheet.ends.
     Nets in quiet run between supply tracks and beside empty columns, nets in spaced between
-    empty tracks, nets in bridged only between neighbours in Metal1."""
+    empty tracks."""
     channels, y, right = [], 0.0, 0.0
     widths = [array_width(row) if isinstance(row, Array) else row_width(row) for row in rows]
     for row, width in zip(rows, widths):
@@ -480,7 +470,7 @@ def draw_block(sheet, rows, pins, quiet=(), spaced=(), bridged=()):
             up, top, row_right = draw_array(sheet, row, x0, y)
             shield = row.ground
         else:
-            below, up, top, row_right = draw_row(sheet, row, x0, y, quiet, spaced, bridged)
+            below, up, top, row_right = draw_row(sheet, row, x0, y, quiet, spaced)
             channels.append(below)
             shield = row[0].well
         channel = Channel([net for _, _, net in up], top, quiet, shield, spaced)

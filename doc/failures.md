@@ -153,8 +153,8 @@ The same single-diode circuit gave a pull-up sigma of 4.03%, 5.9% and 7.4% over 
 The loop testbench at typical and +10 nA on the schematic, with mismatch seed 16 over the whole die and the sixteen-unit diode, stopped with "timestep too small" at 11.48 ms ("trouble with node vref"). The same run with the single-unit diode finished. The next section has what was found after.
 
 ## The sixteen-unit diode and the loop runs
-The sixteen-unit diode (attempt 1 above) was drawn: its four strings of four sit two on each side of the four copies, so that diode and copies share one centroid, each string's series nodes bridged in Metal1 between neighbours, and the inverter of dn at the row's far end. A first cut ran the source and dnb tracks side by side and coupled 9.2 fF between them (5.2 fF before); dnb now keeps an empty track on each side, which left 2.1 fF. Asking for that spacing in a channel that also holds bias lines put the extra supply tracks in the wrong places, and the layout script's own spacing check stopped on a VSS track against ibias: the channel now places its shield tracks after both orderings, and the core of the committed circuit comes out shape for shape as before. `make layout` then gave SIGNOFF PASS (DRC, LVS, core_unit_current 1.08% at slow, the output-swap fault caught), with the core still 129.5 x 124.2 um and node source at 23.8 fF (21.7 fF before).
+The sixteen-unit diode (attempt 1 above) was drawn: its four strings of four sit two on each side of the four copies, so that diode and copies share one centroid, each string's series nodes bridged in Metal1 between neighbours, and the inverter of dn at the row's far end. A first cut ran the source and dnb tracks side by side and coupled 9.2 fF between them (5.2 fF in the committed core); in the recorded drawing dnb keeps an empty track on each side, which left 2.1 fF. Asking for that spacing in a channel that also holds bias lines put the extra supply tracks in the wrong places, and the layout script's own spacing check stopped on a VSS track against ibias: the channel now places its shield tracks after both orderings, and the core of the committed circuit comes out shape for shape as before. `make layout` then gave SIGNOFF PASS (DRC, LVS, core_unit_current 1.08% at slow, the output-swap fault caught), with the core still 129.5 x 124.2 um and node source at 23.8 fF (21.7 fF before).
 
 The loop testbench on that extracted core at typical and fast (`signoff sim signoff/jewelo.toml loop --corner typ` and `--corner fast`, both at once, 16 ngspice runs on 8 cores, run "diode16 loop 2026-12-23") stopped with "timestep too small" in 7 of the 10 runs that ended: typical +10 nA at 3.62 ms, typical -15 nA at 23.86 ms ("trouble with node vref"), typical mismatch samples 2 and 4, fast samples 4, 5 and 7; typical +15 nA and fast -15 and +15 nA finished. The other runs hit signoff's time-out because the two sets shared the cores. The committed circuit, drawn and run the same way at typical on the same machine (run "single diode loop 2026-12-23"), finished all 14 runs, samples 2 and 4 included, with every typical row met as in CI. A repro of the typical +10 nA stop (the same deck with every node saved from 3.615 ms, same time step control, 392 s) stopped at the same time point, 0.42 us after a CLK rise: the sense amplifier was regenerating (o2 rising through 0.33 V, setb falling through 0.22 V) while the clock level shifter's slow node x rose from -0.21 V, the pattern of the slow-corner stops above. The sources' nodes (pbias, source, ibias) were still over the last steps. A first repro with the window given as tstart and tstop ran through, because ngspice's default largest step is a fiftieth of that span, so the repro keeps the original tran line.
 
-So the stop is the known one of ngspice with the kit's PSP model during a decision, but it came in most runs with the new diode and in none with the old, and no mechanism in the sources was found that links them. The diode as four parallel 2u x 4u devices, which has the same area and no series nodes, gave a pull-up of 14.9 to 16.5 nA at the three corners (the longer device's threshold differs from the copies'), so it is no way round. The committed design keeps the single-unit diode, whose loop rows are met, and the sixteen-unit diode with its drawing is kept as doc/attempts/diode16.patch. The gain row stays at 13.76%.
+So the stop is the known one of ngspice with the kit's PSP model during a decision, but it came in most runs with the new diode and in none with the old, and no mechanism in the sources was found that links them. The diode as four parallel 2u x 4u devices, which has the same area and no series nodes, gave a pull-up of 14.9 to 16.5 nA at the three corners in the sources testbench on the schematic (scratch run "diode 2x4 2026-12-23"; the longer device's threshold differs from the copies'), so it is no way round. The committed design keeps the single-unit diode, whose loop rows are met, and the sixteen-unit diode with its drawing is kept as doc/attempts/diode16.patch. The gain row stays at 13.76%.
