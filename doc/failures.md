@@ -158,3 +158,6 @@ The sixteen-unit diode (attempt 1 above) was drawn: its four strings of four sit
 The loop testbench on that extracted core at typical and fast (`signoff sim signoff/jewelo.toml loop --corner typ` and `--corner fast`, both at once, 16 ngspice runs on 8 cores, run "diode16 loop 2026-12-23") stopped with "timestep too small" in 7 of the 10 runs that ended: typical +10 nA at 3.62 ms, typical -15 nA at 23.86 ms ("trouble with node vref"), typical mismatch samples 2 and 4, fast samples 4, 5 and 7; typical +15 nA and fast -15 and +15 nA finished. The other runs hit signoff's time-out because the two sets shared the cores. The committed circuit, drawn and run the same way at typical on the same machine (run "single diode loop 2026-12-23"), finished all 14 runs, samples 2 and 4 included, with every typical row met as in CI. A repro of the typical +10 nA stop (the same deck with every node saved from 3.615 ms, same time step control, 392 s) stopped at the same time point, 0.42 us after a CLK rise: the sense amplifier was regenerating (o2 rising through 0.33 V, setb falling through 0.22 V) while the clock level shifter's slow node x rose from -0.21 V, the pattern of the slow-corner stops above. The sources' nodes (pbias, source, ibias) were still over the last steps. A first repro with the window given as tstart and tstop ran through, because ngspice's default largest step is a fiftieth of that span, so the repro keeps the original tran line.
 
 So the stop is the known one of ngspice with the kit's PSP model during a decision, but it came in most runs with the new diode and in none with the old, and no mechanism in the sources was found that links them. The diode as four parallel 2u x 4u devices, which has the same area and no series nodes, gave a pull-up of 14.9 to 16.5 nA at the three corners in the sources testbench on the schematic (scratch run "diode 2x4 2026-12-23"; the longer device's threshold differs from the copies'), so it is no way round. The committed design keeps the single-unit diode, whose loop rows are met, and the sixteen-unit diode with its drawing is kept as doc/attempts/diode16.patch. The gain row stays at 13.76%.
+
+## Worst-die probe read cut lines
+The first `make worst-die` took each source device's w, l, delvto and factuo from ngspice's `listing expand`. ngspice cuts that listing's long lines and writes its warnings into the middle of them on a shared stream, so the device xref_6 came without its delvto, and on the sixteen-unit circuit xsource_idle's name came out as "nsg1Warning:". The script now takes only the names from the listing, with standard output and warnings kept apart, asks each parameter with `print @device[param]` after an operating point, fails on any device that ngspice cannot find, and checks that the nominal gain testbench with only those devices altered gives the sample's charge back (0.88850 against 0.88851 pC for sample 16).
