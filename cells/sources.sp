@@ -1,77 +1,79 @@
 * Pulsed 20 nA pull-down and pull-up sources, mirrored from IBIAS
 .subckt sources VDDA VSS ibias dn dp out
 
-* NMOS units are eight 1u x 10u devices in series (80 um long). A single
-* 10 um device loses up to 15 % to DIBL at ff/60 C, because IBIAS sits at
-* only 0.15 V there. The reference and the PMOS feed each sit under a wide
-* cascode on ibias, so their long stacks see about the same drain voltage as
-* the sink copies do behind their switch.
+* NMOS mirrors are ladders of 1u x 10u fingers in series, a few fingers side by side
+* in each rung. A single 10 um device loses up to 15 % to DIBL at ff/60 C, because
+* IBIAS sits at only 0.15 V there. The reference and the PMOS feed each sit under a
+* wide cascode on ibias, so their ladders see about the same drain voltage as the
+* sink does behind its switch.
+*
+* The pull-up carries the estimate's gain: IBIAS times feed over reference times the
+* PMOS copies over their diode. The reference and the feed are therefore 16 rungs of
+* two fingers (320 um2 each), and the PMOS devices are long. The sink's error cancels
+* in Kf, so it is one ladder of eight rungs. Its fingers are 1.015 um, which centres
+* the pull-down between the corners (the shallower ladder reads 1.8 % lower at
+* ff/60 C than at ss/0 C).
 
 * reference
 xref_cas ibias ibias ref VSS sg13_lv_nmos w=10u l=1u ng=1           $ wide: small Vgs, sets ref near the sink drain level
-xref_1 ref ibias ref_1 VSS sg13_lv_nmos w=1u l=10u ng=1            $ unit stack, 5 nA
-xref_2 ref_1 ibias ref_2 VSS sg13_lv_nmos w=1u l=10u ng=1          $ unit stack
-xref_3 ref_2 ibias ref_3 VSS sg13_lv_nmos w=1u l=10u ng=1          $ unit stack
-xref_4 ref_3 ibias ref_4 VSS sg13_lv_nmos w=1u l=10u ng=1          $ unit stack
-xref_5 ref_4 ibias ref_5 VSS sg13_lv_nmos w=1u l=10u ng=1          $ unit stack
-xref_6 ref_5 ibias ref_6 VSS sg13_lv_nmos w=1u l=10u ng=1          $ unit stack
-xref_7 ref_6 ibias ref_7 VSS sg13_lv_nmos w=1u l=10u ng=1          $ unit stack
-xref_8 ref_7 ibias VSS VSS sg13_lv_nmos w=1u l=10u ng=1            $ unit stack
+xref_1 ref ibias ref_1 VSS sg13_lv_nmos w=2u l=10u ng=2            $ two 1u fingers a rung, 5 nA
+xref_2 ref_1 ibias ref_2 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_3 ref_2 ibias ref_3 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_4 ref_3 ibias ref_4 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_5 ref_4 ibias ref_5 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_6 ref_5 ibias ref_6 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_7 ref_6 ibias ref_7 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_8 ref_7 ibias ref_8 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_9 ref_8 ibias ref_9 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_10 ref_9 ibias ref_10 VSS sg13_lv_nmos w=2u l=10u ng=2        $ rung
+xref_11 ref_10 ibias ref_11 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xref_12 ref_11 ibias ref_12 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xref_13 ref_12 ibias ref_13 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xref_14 ref_13 ibias ref_14 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xref_15 ref_14 ibias ref_15 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xref_16 ref_15 ibias VSS VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
 
-* sink copies
-xsink1_1 sink ibias sink1_1 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xsink1_2 sink1_1 ibias sink1_2 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink1_3 sink1_2 ibias sink1_3 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink1_4 sink1_3 ibias sink1_4 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink1_5 sink1_4 ibias sink1_5 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink1_6 sink1_5 ibias sink1_6 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink1_7 sink1_6 ibias sink1_7 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink1_8 sink1_7 ibias VSS VSS sg13_lv_nmos w=1u l=10u ng=1        $ unit stack
-xsink2_1 sink ibias sink2_1 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xsink2_2 sink2_1 ibias sink2_2 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink2_3 sink2_2 ibias sink2_3 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink2_4 sink2_3 ibias sink2_4 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink2_5 sink2_4 ibias sink2_5 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink2_6 sink2_5 ibias sink2_6 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink2_7 sink2_6 ibias sink2_7 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink2_8 sink2_7 ibias VSS VSS sg13_lv_nmos w=1u l=10u ng=1        $ unit stack
-xsink3_1 sink ibias sink3_1 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xsink3_2 sink3_1 ibias sink3_2 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink3_3 sink3_2 ibias sink3_3 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink3_4 sink3_3 ibias sink3_4 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink3_5 sink3_4 ibias sink3_5 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink3_6 sink3_5 ibias sink3_6 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink3_7 sink3_6 ibias sink3_7 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink3_8 sink3_7 ibias VSS VSS sg13_lv_nmos w=1u l=10u ng=1        $ unit stack
-xsink4_1 sink ibias sink4_1 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xsink4_2 sink4_1 ibias sink4_2 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink4_3 sink4_2 ibias sink4_3 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink4_4 sink4_3 ibias sink4_4 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink4_5 sink4_4 ibias sink4_5 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink4_6 sink4_5 ibias sink4_6 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink4_7 sink4_6 ibias sink4_7 VSS sg13_lv_nmos w=1u l=10u ng=1    $ unit stack
-xsink4_8 sink4_7 ibias VSS VSS sg13_lv_nmos w=1u l=10u ng=1        $ unit stack
+* sink
+xsink_1 sink ibias sink_1 VSS sg13_lv_nmos w=4.06u l=10u ng=4         $ four fingers a rung, four times the reference
+xsink_2 sink_1 ibias sink_2 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
+xsink_3 sink_2 ibias sink_3 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
+xsink_4 sink_3 ibias sink_4 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
+xsink_5 sink_4 ibias sink_5 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
+xsink_6 sink_5 ibias sink_6 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
+xsink_7 sink_6 ibias sink_7 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
+xsink_8 sink_7 ibias VSS VSS sg13_lv_nmos w=4.06u l=10u ng=4          $ rung
 
 * PMOS bias feed
-xfeed_cas pbias ibias feed VSS sg13_lv_nmos w=10u l=1u ng=1        $ same as xref_cas, so the feed stack sees the drain voltage of the ref stack
-xfeed_1 feed ibias feed_1 VSS sg13_lv_nmos w=1u l=10u ng=1         $ unit stack
-xfeed_2 feed_1 ibias feed_2 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xfeed_3 feed_2 ibias feed_3 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xfeed_4 feed_3 ibias feed_4 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xfeed_5 feed_4 ibias feed_5 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xfeed_6 feed_5 ibias feed_6 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xfeed_7 feed_6 ibias feed_7 VSS sg13_lv_nmos w=1u l=10u ng=1       $ unit stack
-xfeed_8 feed_7 ibias VSS VSS sg13_lv_nmos w=1u l=10u ng=1          $ unit stack
+xfeed_cas pbias ibias feed VSS sg13_lv_nmos w=10u l=1u ng=1        $ same as xref_cas, so the feed sees the reference's drain voltage
+xfeed_1 feed ibias feed_1 VSS sg13_lv_nmos w=2u l=10u ng=2         $ matched to the reference
+xfeed_2 feed_1 ibias feed_2 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xfeed_3 feed_2 ibias feed_3 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xfeed_4 feed_3 ibias feed_4 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xfeed_5 feed_4 ibias feed_5 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xfeed_6 feed_5 ibias feed_6 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xfeed_7 feed_6 ibias feed_7 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xfeed_8 feed_7 ibias feed_8 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xfeed_9 feed_8 ibias feed_9 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
+xfeed_10 feed_9 ibias feed_10 VSS sg13_lv_nmos w=2u l=10u ng=2     $ rung
+xfeed_11 feed_10 ibias feed_11 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
+xfeed_12 feed_11 ibias feed_12 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
+xfeed_13 feed_12 ibias feed_13 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
+xfeed_14 feed_13 ibias feed_14 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
+xfeed_15 feed_14 ibias feed_15 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
+xfeed_16 feed_15 ibias VSS VSS sg13_lv_nmos w=2u l=10u ng=2        $ rung
 
 * PMOS diode and source copies
-* W/L = 2 keeps Vsg near 0.3 V at ss/0 C, so the feed keeps 0.15 V at
-* VDDA = 0.45 V. The units stay narrow because their drains swing on every
-* pulse and each fF there adds pattern dependence.
-xpdiode pbias pbias VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1          $ unit, 5 nA
-xsource1 source pbias VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1        $ unit
-xsource2 source pbias VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1        $ unit
-xsource3 source pbias VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1        $ unit
-xsource4 source pbias VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1        $ unit
+* Five long devices, the diode and four copies, 128 um2 each in 2 um fingers. The
+* diode's error is shared by all four copies, so it is as large as one of them.
+* W/L = 2 keeps Vsg near 0.3 V at ss/0 C, which leaves the feed 0.15 V at
+* VDDA = 0.45 V. The copies' fingers are 2.035 um, 1.75 % wider than the diode's,
+* because the feed carries 0.8 to 2.4 % less than IBIAS: the 980 um2 of gate on
+* ibias tunnels the rest into the channels below it.
+xpdiode pbias pbias VDDA VDDA sg13_lv_pmos w=16u l=8u ng=8         $ 5 nA
+xsource1 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
+xsource2 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
+xsource3 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
+xsource4 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
 
 * pull-down steering
 * The copies never stop. Between pulses their current comes from VDDA, so
@@ -84,12 +86,15 @@ xdn_invp dnb dn VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1          $ minimum
 xdn_invn dnb dn VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1             $ long: ff leakage
 
 * pull-up steering
-* Between pulses the copies discharge into xsource_idle, whose well sits on
-* its source so that it parks node source near 0.26 V at tt and 0.33 V at ss.
-* An NMOS with VSS as its source leaks 1 nA at ff/60 C here, so a PMOS blocks
-* the idle path. xsource_out must pass 20 nA with out at 0.24 V at the end of
-* an up pulse on cal_cap at ss, which sets its size.
-xsource_out source dp out VSS sg13_lv_nmos w=4u l=2u ng=1          $ 20 nA at Vgs 0.21 V (ss, out 0.24 V), off at Vgs -0.2 V
-xsource_idle VSS dp source source sg13_lv_pmos w=2u l=0.5u ng=1    $ own well, Vsg 0.33 V at 20 nA (ss)
+* Two PMOS steer the copies onto out or into VSS, each with its gate at 0 when on, so
+* node source rests at about one Vsg in both states and the large copy drains share
+* little charge with out at the first pulse of a run. The idle device is a little
+* longer than the out switch, since at ff/60 C the switch runs in triode and holds
+* source just above out. The copies keep 0.1 V at ss and 0.45 V whatever out does,
+* where an NMOS switch gave 15.7 nA at out = 0.25 V.
+xsource_out out dpb source source sg13_lv_pmos w=2u l=0.5u ng=1    $ own well, 20 nA at Vsg 0.33 V (ss)
+xsource_idle VSS dp source source sg13_lv_pmos w=2u l=0.9u ng=1    $ own well, source 15 mV above the out switch
+xdp_invp dpb dp VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1          $ minimum
+xdp_invn dpb dp VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1             $ long: ff leakage
 
 .ends sources
