@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-"""Model bench and its stand-in: block runs at the corner, the transistor loop at +5 nA, and the model's figures."""
+"""Model bench: the block runs at the corner and the model's figures, with its stand-ins for
+the slow whole-circuit rows. With --agreement, the agreement bench: the same block runs, the
+model and the transistor loop at +5 nA, and how far apart their estimates are."""
 import argparse
 import concurrent.futures
+import math
+import numbers
 import os
 import sys
 import tomllib
@@ -27,8 +31,8 @@ LOOP_DECK = "benches/loop.sp"
 LOOP_LOAD_A = 5e-9
 LOADS_A = (-5e-9, 0.0, 5e-9, 10e-9)
 STRETCH_LOADS_A = (-15e-9, 15e-9)
-# the stand-in runs beside the loop runs in CI, so its block decks go three at a time
-STAND_IN_WORKERS = 3
+# both benches run beside the loop runs in CI, so their decks go three at a time
+BLOCK_WORKERS = 3
 
 
 def environment():
@@ -92,77 +96,102 @@ def load_name(load):
     return f"{'m' if load < 0 else 'p'}{abs(load) * 1e9:.0f}na"
 
 
-def stand_in(params, vdd):
-    """The whole-circuit figures from the model alone, for a corner whose transistor loop
-    cannot run."""
+def line(name, value, form=".4f"):
+    """One printed figure; a figure that is not a finite number is never printed."""
+    if not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise run.RunError(f"{name} is not a finite number: {value!r}")
+    return f"{name} = {value:{form}}"
+
+
+def stand_in_lines(figures, lock, centre):
+    """The model's figures of the slow whole-circuit rows, whose transistor runs stop: each
+    load's from run.stand_in, the worst over -5 to +10 nA and over the stretch loads, and
+    the lock count. centre is the WE minus RE that the loop aims at, in mV."""
+    missing = [load_name(load) for load in LOADS_A + STRETCH_LOADS_A if load not in figures]
+    if missing:
+        raise run.RunError("no stand-in figures at " + ", ".join(missing))
+    lines = []
+    for load in LOADS_A + STRETCH_LOADS_A:
+        name, values = load_name(load), figures[load]
+        lines.append(line(f"model_we_re_{name}_mv", values["we_re_mv"]))
+        lines.append(line(f"model_ripple_{name}_mv", values["ripple_mv"]))
+        lines.append(line(f"model_err_{name}_pct", values["err_pct"]))
+    rows = [figures[load] for load in LOADS_A]
+    stretch = [figures[load] for load in STRETCH_LOADS_A]
+    lines += [
+        line("model_we_re_worst_mv", run.farthest([row["we_re_mv"] for row in rows], centre)),
+        line("model_ripple_worst_mv", max(row["ripple_mv"] for row in rows)),
+        line("model_err_worst_pct", run.farthest([row["err_pct"] for row in rows], 0.0)),
+        line("model_range_we_re_worst_mv",
+             run.farthest([row["we_re_mv"] for row in stretch], centre)),
+        line("model_range_err_worst_pct", run.farthest([row["err_pct"] for row in stretch], 0.0)),
+        line("model_lock_cycles", lock, "d"),
+    ]
+    return lines
+
+
+def model_lines(params, vdd):
+    """What the model bench prints, all from the corner's parameters: the unit currents and
+    offset, the estimate at +5 nA and the stretch loads (means over the start phases), the
+    INL, the noise, and the stand-in figures of the slow whole-circuit rows."""
+    model_pct = run.estimate_pct(params, LOOP_LOAD_A)
+    means = {load: run.estimate_pct(params, load) for load in STRETCH_LOADS_A}
+    inl, _ = run.model_inl(params)
+    noise = run.model_noise(params)
+    worst_load, irn = run.worst(noise)
     figures = {load: run.stand_in(params, load) for load in LOADS_A + STRETCH_LOADS_A}
     # cal_cap may sit anywhere between the rails when reset is released
     lock = max(run.lock_cycles(params, cap_v) for cap_v in (0.0, vdd))
-    inl, _ = run.model_inl(params)
 
-    for load, values in figures.items():
-        name = load_name(load)
-        print(f"model_we_re_{name}_mv = {values['we_re_mv']:.4f}")
-        print(f"model_ripple_{name}_mv = {values['ripple_mv']:.4f}")
-        print(f"model_err_{name}_pct = {values['err_pct']:.4f}")
-    centre = 1000.0 * (run.WE_V - params.vref_v)
-    rows = [figures[load] for load in LOADS_A]
-    stretch = [figures[load] for load in STRETCH_LOADS_A]
-    print(f"model_we_re_worst_mv = {run.farthest([row['we_re_mv'] for row in rows], centre):.4f}")
-    print(f"model_ripple_worst_mv = {max(row['ripple_mv'] for row in rows):.4f}")
-    print(f"model_err_worst_pct = {run.farthest([row['err_pct'] for row in rows], 0.0):.4f}")
-    print(f"model_range_we_re_worst_mv = "
-          f"{run.farthest([row['we_re_mv'] for row in stretch], centre):.4f}")
-    print(f"model_range_err_worst_pct = {run.farthest([row['err_pct'] for row in stretch], 0.0):.4f}")
-    print(f"model_lock_cycles = {lock}")
-    print(f"model_inl_pct = {inl:.4f}")
-    return 0
+    lines = [line("unit_up_na", params.q_up_next_c / params.period_s * 1e9),
+             line("unit_dn_na", params.q_dn_next_c / params.period_s * 1e9),
+             line("offset_mv", params.offset_v * 1e3),
+             line("model_err_pct", model_pct)]
+    lines += [line(f"model_err_mean_{load_name(load)}_pct", value) for load, value in means.items()]
+    lines.append(line("inl_pct", inl))
+    lines += [line(f"irn_{load_name(load)}_pa", value, ".3f") for load, value in noise.items()]
+    lines += [line("irn_pa", irn, ".3f"), line("irn_worst_load_na", worst_load * 1e9, ".1f")]
+    return lines + stand_in_lines(figures, lock, 1000.0 * (run.WE_V - params.vref_v))
+
+
+def agreement_lines(model_pct, transistors):
+    """What the agreement bench prints: the model's estimate error at +5 nA, the transistor
+    loop's, its calibration counts, and how far apart the two errors are."""
+    missing = [name for name in ("err_pct", "p0", "n0") if name not in transistors]
+    if missing:
+        raise run.RunError("the transistor loop gave no " + ", ".join(missing))
+    return [line("model_err_pct", model_pct),
+            line("transistor_err_pct", transistors["err_pct"]),
+            line("transistor_p0", transistors["p0"], ".0f"),
+            line("transistor_n0", transistors["n0"], ".0f"),
+            line("agree_pct", run.agreement_pct(model_pct, transistors["err_pct"]))]
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--agreement", action="store_true",
+                        help="the transistor loop at +5 nA beside the model, and their agreement")
+    return parser.parse_args(argv)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser()
-    modes = parser.add_mutually_exclusive_group()
-    modes.add_argument("--blocks-only", action="store_true",
-                       help="block runs and the model alone, without the transistor loop")
-    modes.add_argument("--stand-in", action="store_true",
-                       help="block runs and the model's figures of the whole-circuit rows")
-    args = parser.parse_args(argv)
+    args = parse(argv)
     env = environment()
 
-    if args.stand_in:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=STAND_IN_WORKERS) as pool:
+    if not args.agreement:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
             params = block_params(env, pool)
-        return stand_in(params, float(env["SIGNOFF_VDD"]))
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(BLOCK_DECKS) + 1) as pool:
-        loop_job = None if args.blocks_only else pool.submit(transistor_loop, env)
-        params = block_params(env, pool)
-
-        # model figures, each from the corner's parameters
-        model_pct = run.estimate_pct(params, LOOP_LOAD_A)
-        # the stretch range, judged at slow by the loop's rows
-        stretch = {load: run.estimate_pct(params, load) for load in STRETCH_LOADS_A}
-        inl, _ = run.model_inl(params)
-        noise = run.model_noise(params)
-        worst_load, irn = run.worst(noise)
-        transistors = loop_job.result() if loop_job else None
-
-    print(f"unit_up_na = {params.q_up_next_c / params.period_s * 1e9:.4f}")
-    print(f"unit_dn_na = {params.q_dn_next_c / params.period_s * 1e9:.4f}")
-    print(f"offset_mv = {params.offset_v * 1e3:.4f}")
-    print(f"model_err_pct = {model_pct:.4f}")
-    for load, value in stretch.items():
-        print(f"model_err_{load_name(load)}_pct = {value:.4f}")
-    if transistors:
-        print(f"transistor_err_pct = {transistors['err_pct']:.4f}")
-        print(f"transistor_p0 = {transistors['p0']:.0f}")
-        print(f"transistor_n0 = {transistors['n0']:.0f}")
-        print(f"agree_pct = {run.agreement_pct(model_pct, transistors['err_pct']):.4f}")
-    print(f"inl_pct = {inl:.4f}")
-    for load, value in noise.items():
-        print(f"irn_{load_name(load)}_pa = {value:.3f}")
-    print(f"irn_pa = {irn:.3f}")
-    print(f"irn_worst_load_na = {worst_load * 1e9:.1f}")
+        lines = model_lines(params, float(env["SIGNOFF_VDD"]))
+    else:
+        # the loop takes one worker from the start, the block decks share the others
+        with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+            loop_job = pool.submit(transistor_loop, env)
+            params = block_params(env, pool)
+            model_pct = run.estimate_pct(params, LOOP_LOAD_A)
+            # a loop run that stops raises here, and nothing is printed
+            transistors = loop_job.result()
+        lines = agreement_lines(model_pct, transistors)
+    print("\n".join(lines))
     return 0
 
 
