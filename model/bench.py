@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the block runs at the corner and the model's figures, with its stand-ins for
-the slow whole-circuit rows. With --agreement, the agreement bench: the same block runs, the
-model and the transistor loop at +5 nA, and how far apart their estimates are."""
+"""Model bench, and with --agreement the model against the transistor loop at +5 nA."""
 import argparse
 import concurrent.futures
 import math
@@ -104,9 +102,8 @@ def line(name, value, form=".4f"):
 
 
 def stand_in_lines(figures, lock, centre):
-    """The model's figures of the slow whole-circuit rows, whose transistor runs stop: each
-    load's from run.stand_in, the worst over -5 to +10 nA and over the stretch loads, and
-    the lock count. centre is the WE minus RE that the loop aims at, in mV."""
+    """Stand-ins for the slow whole-circuit rows, whose transistor runs stop. figures maps
+    each load to run.stand_in's figures; centre is the WE minus RE aimed at, in mV."""
     missing = [load_name(load) for load in LOADS_A + STRETCH_LOADS_A if load not in figures]
     if missing:
         raise run.RunError("no stand-in figures at " + ", ".join(missing))
@@ -131,9 +128,7 @@ def stand_in_lines(figures, lock, centre):
 
 
 def model_lines(params, vdd):
-    """What the model bench prints, all from the corner's parameters: the unit currents and
-    offset, the estimate at +5 nA and the stretch loads (means over the start phases), the
-    INL, the noise, and the stand-in figures of the slow whole-circuit rows."""
+    """The model bench's figures from the corner's parameters, the slow stand-ins last."""
     model_pct = run.estimate_pct(params, LOOP_LOAD_A)
     means = {load: run.estimate_pct(params, load) for load in STRETCH_LOADS_A}
     inl, _ = run.model_inl(params)
@@ -155,8 +150,7 @@ def model_lines(params, vdd):
 
 
 def agreement_lines(model_pct, transistors):
-    """What the agreement bench prints: the model's estimate error at +5 nA, the transistor
-    loop's, its calibration counts, and how far apart the two errors are."""
+    """The agreement bench's figures: both estimate errors at +5 nA and their distance."""
     missing = [name for name in ("err_pct", "p0", "n0") if name not in transistors]
     if missing:
         raise run.RunError("the transistor loop gave no " + ", ".join(missing))
@@ -199,5 +193,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
     except (blocks.BlockError, loop_post.LogError, run.RunError, OSError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"model/bench.py: {error}", file=sys.stderr)
         sys.exit(1)
