@@ -46,13 +46,27 @@ Every slow loop and start-up run stops with "timestep too small" while the sense
 
 model/jewelo_model is a Python model of the loop that steps once a clock period, on the Randles cell and on cal_cap. Each period starts at a CLK rise, where the comparator decides on a first-order lag of the node it senses (the input stage's output pole), plus its offset and a noise sample. The retimed pulse of that decision starts half a period later and lasts one period, so the first half of each period still carries the previous pulse. A pulse's charge depends on whether it is the first of a run or a later one (the pattern dependence), and on the voltage of out, which moves 40 mV a pulse on cal_cap. The logic is modelled register for register by a Python copy of jewelo_logic (`Sequencer`), so the model calibrates, locks and ends its windows exactly as the RTL does, and the cocotb testbench uses the same copy as its reference.
 
-The model bench (`model` in signoff/jewelo.toml, model/bench.py) runs at each corner. It runs the block testbenches it takes its parameters from through the corner's model header and netlist (benches/sources.sp, cal_switches.sp, input_stage.sp, input_noise.sp and decision_noise.sp), writes them to params.json, runs the whole transistor loop at +5 nA itself, and prints:
+The model bench (`model` in signoff/jewelo.toml, model/bench.py) runs at each corner. It runs the block testbenches it takes its parameters from through the corner's model header and netlist (benches/sources.sp, gain.sp, cal_switches.sp, input_stage.sp, input_noise.sp and decision_noise.sp), writes them to params.json, and prints the figures below from the model alone. It runs no transistor loop, so it finishes at slow as well, where it also stands in for the whole-circuit rows whose transistor runs stop.
 
 | Figure | What it is |
 |---|---|
-| `agree_pct` | the model's estimate error at +5 nA, the mean over 16 start phases of the limit cycle without noise, against the transistor run's, in % of span |
 | `inl_pct` | largest distance from the least-squares line of the mean estimate of eight 100 ms windows, at 16 loads from −5 to +10 nA |
-| `irn_pa` | spread of 300 windows of 100 ms, the worst of −5, 0, +5 and +10 nA |
+| `irn_pa` | spread of 300 windows of 100 ms, the worst of −5, 0, +5 and +10 nA (each load's figure is printed too) |
+| `model_err_pct` | estimate error at +5 nA, the mean over 16 start phases of the limit cycle without noise, in % of span (`model_err_mean_m15na_pct` and `model_err_mean_p15na_pct` at −15 and +15 nA) |
+| `unit_up_na`, `unit_dn_na`, `offset_mv` | the unit currents and the offset that the model was given |
+| `model_we_re_worst_mv`, `model_ripple_worst_mv`, `model_err_worst_pct` | stand-ins for re_hold, stability and estimate: WE − mean RE, RE band and estimate error of the first 256-cycle window without noise, the worst of 16 start phases and of −5, 0, +5 and +10 nA (each load's figure is printed too) |
+| `model_err_p5na_pct` | stand-in for function: the estimate error at +5 nA, the worst of 16 start phases |
+| `model_range_we_re_worst_mv`, `model_range_err_worst_pct` | stand-ins for range_hold and range_estimate, the same at −15 and +15 nA |
+| `model_lock_cycles` | stand-in for startup: periods from reset release until the loop on cal_cap turns, the longer with cal_cap started at either rail |
+
+The agreement bench (`agreement`, `model/bench.py --agreement`) holds the model to transistors. At each corner it runs the same block testbenches and the model beside the whole transistor loop at +5 nA on the extracted core, and prints:
+
+| Figure | What it is |
+|---|---|
+| `agree_pct` | distance between the model's estimate error at +5 nA (`model_err_pct`, as above) and the transistor run's (`transistor_err_pct`), in % of span |
+| `transistor_p0`, `transistor_n0` | the calibration counts of the transistor run |
+
+At slow its transistor loop stops in a decision like every slow loop run, so the bench exits non-zero and prints nothing there.
 
 | Parameter | Taken from |
 |---|---|
@@ -67,9 +81,9 @@ The model bench (`model` in signoff/jewelo.toml, model/bench.py) runs at each co
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure of the model is an estimate from `.noise`, flicker included. The input stage's spectrum is folded at the 25 kHz sampling rate (what lies above 12.5 kHz is added as a white floor) and shaped into one seeded noise sequence a run, so its flicker part stays correlated across the windows. decision_ff is a dynamic sense amplifier, and its noise is the input pair's `.noise` at twelve bias points along one decision, weighted by how much charge put in at each point moves the decision; the latch devices and the reset kT/C are left out, a few percent of the variance by hand estimate. It is treated as white, one sample a decision.
 
-`make model` runs the model's own tests under pytest (tests/model): a noiseless ideal loop returns its load to within one count at five loads, a pull-up twice as strong halves the estimate while a pull-down twice as strong cancels in Kf, the sign of the load, the timing of the retimed pulse, the offset and the lag, and the parameter file (a missing, garbled, incomplete or non-finite one fails), the measurement helpers (INL, rms, worst of a table in both orders) and the noise shaping.
+`make model` runs the model's own tests under pytest (tests/model): a noiseless ideal loop returns its load to within one count at five loads, a pull-up twice as strong halves the estimate while a pull-down twice as strong cancels in Kf, the sign of the load, the timing of the retimed pulse, the offset and the lag, and the parameter file (a missing, garbled, incomplete or non-finite one fails), the measurement helpers (INL, rms, worst of a table in both orders), the noise shaping, and the benches' printing (the stand-in worst figures in both orders, the agreement, a figure that is not a number, the two modes, and an agreement bench whose loop stops, which must print nothing).
 
-`make sweep` records two curves of the model and gates nothing. It runs the model's block testbenches at typical and VDDA of 0.45, 0.5 and 0.6 V (the `model_blocks` bench of benches/recorded.toml, the block half of the model bench), then model/sweep.py writes doc/plots/sweep.csv and three PNGs. In run "sweep 2026-12-23" Nf over 100 ms windows rose by 125.8 to 126.2 counts per nA at all three supplies, and the input-referred noise at zero load fell from 64.6 pA rms at 10 ms to 7.0 pA at 100 ms and 0.21 pA at 3 s, a dynamic range over 30 nA (−15 to +15 nA) of 53 dB at 10 ms, 72.7 dB at 100 ms and 103 dB at 3 s.
+`make sweep` records two curves of the model and gates nothing. It runs the model's block testbenches at typical and VDDA of 0.45, 0.5 and 0.6 V (the `model_blocks` bench of benches/recorded.toml, which runs the model bench's command), then model/sweep.py writes doc/plots/sweep.csv and three PNGs. In run "sweep 2026-12-23" Nf over 100 ms windows rose by 125.8 to 126.2 counts per nA at all three supplies, and the input-referred noise at zero load fell from 64.6 pA rms at 10 ms to 7.0 pA at 100 ms and 0.21 pA at 3 s, a dynamic range over 30 nA (−15 to +15 nA) of 53 dB at 10 ms, 72.7 dB at 100 ms and 103 dB at 3 s.
 
 "Sub-9×29 µm², 1.2 nW, Fully Digital Potentiostat Design for Dopamine Sensing" (Section IV, Results and Discussion) shows the same two curves measured on its chip, and they differ from ours in two ways. Its sensitivity falls as the supply rises (110 pulses per nA at 0.4 V), because its unit currents and its ring oscillator follow the supply. Ours stays flat within 0.3%, because the units are mirrored from the 5 nA bench reference and the clock comes from the bench. Its dynamic range rises with the window as ours does, from 60 dB at 100 ms (33 pA rms, a spread of 3.63 counts, over a 36 nA range) to beyond 85 dB at 3 s. Our model's spread at 100 ms is under one count, close to the quantization floor of the counts, because its only noise is the .noise estimate of the input stage and decision_ff. The electrode, the set-point reference, the supply and the measurement set-up add noise on a chip that the model does not have.
 
@@ -101,7 +115,7 @@ The −5 and +15 nA runs stopped before their windows. The mean RE agrees within
 
 The cocotb testbench (tests/cocotb, the `logic` bench, on Icarus) drives jewelo_logic with the decisions of the loop model and checks all nine outputs every period against the model's register copy of the logic, and every window's counts, NF and IEST at VALID, and that IEST lies within two counts of the load the model was given. Its cases are windows of 256, 2500 and 75,000 cycles, a cell that drifted by 29.5 mV (+10 nA) or 14.7 mV (−5 nA) while the logic calibrated, reset in the middle of a window and right after one, a comparator stuck down (FAULT, KF 0xFFFF), a cell load the loop cannot follow (FAULT after 4096 periods), calibrations with only one sign after the start marker, WIN_CYCLES of 0, 1, 100 and 127, and nine calibration start phases with the pull-up 1% strong. The reset test (tests/reset, the `reset` bench) reads all 106 output bits eight times, under reset with the clock stopped and running and after a second reset in the middle of activity, with the inputs at x and at known values. flow/run.sh takes the logic through the stock OpenROAD flow of the ihp-sg13g2 platform with the clock at its real 40 us, dn_h and dp_h timed from the falling clk_h edge with the 5 us level-shifter budget plus the clk_h shifter's 0.13 us, and the host pins and outputs at a fifth of the period. It then times the routed design with its extracted parasitics at the slow and fast Liberty corners one at a time with a 5% derate and prints the worse of setup and hold at each. Both corners use the flow's one nominal extraction, since the kit's extraction rules have no corners, and the 5% net derate may not cover the whole RC spread. The flow's own `make lvs` fails as installed, and no check here depends on it.
 
-Planted faults, each a patch on a copy: a sink stack with a shorted device (caught by unit_down), the idle path of the pull-down copies returned to VSS instead of VDDA, which raises the pattern dependence to 11% (caught by the model's INL at typical and fast, row inl_finished: 0.74% and 1.45% of span against 0.5% in the fault run of "CI 2026-12-23"), the window end compared with > instead of >= (caught by the logic testbench), and, in signoff/core.toml, outp and outn swapped in the drawing (caught by LVS).
+Planted faults, each a patch on a copy: a sink stack with a shorted device (caught by unit_down), the idle path of the pull-down copies returned to VSS instead of VDDA, which raises the pattern dependence to 11% (caught by the model bench's INL, row inl: 0.74% and 1.45% of span at typical and fast against 0.5% in the fault run of "CI 2026-12-23", and 0.66% at slow in run "INL fault 2026-12-23"), the window end compared with > instead of >= (caught by the logic testbench), and, in signoff/core.toml, outp and outn swapped in the drawing (caught by LVS).
 
 ## Crossings of the ranges
 

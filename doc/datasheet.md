@@ -59,16 +59,16 @@ The corners are typical (tt, 0.5 V, 27 °C), slow (ss, 0.45 V, 0 °C, worst-case
 
 Every figure below comes from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499 (`signoff run signoff/jewelo.toml` and `signoff run signoff/core.toml`), unless the table says otherwise. Three views are given. The block testbenches run the schematic blocks. The whole-circuit testbenches run the extracted core (input stage, sources, switches and cal_cap as drawn) with decision_ff, the level shifters and the logic's buffers as hand-written netlists, and the logic in Icarus through d_cosim. The model runs on block parameters that its own bench takes at the same corner.
 
-The model rows, the slow stand-ins (the `standin` bench) and the pull-up charge (the gain testbench) come from run "CI 2026-12-23b" on commit e8b719f, where the model takes its calibration charges from the gain testbench. The stand-ins are marked in the table.
+The model rows, the slow stand-ins and the pull-up charge (the gain testbench) come from run "CI 2026-12-23b" on commit e8b719f, where the model takes its calibration charges from the gain testbench. In that run a separate `standin` bench printed the stand-ins, which the model bench prints now. The stand-ins are marked in the table. The slow model figures come from the model bench alone, in run "model slow 2026-12-23".
 
 | Figure | Limit | View | typ | fast | slow |
 |---|---|---|---|---|---|
 | WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | extracted | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | model stand-in 200.10 / 200.01 / 199.92 / 199.83 mV |
 | estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | extracted | +0.13 / 0.00 / +0.39 / −0.01% | +0.51 / 0.00 / −0.42 / −1.31% | model stand-in −1.15 / −1.03 / −0.77 / +0.25% |
-| estimate error at +5 nA, 16-phase mean | | model | +0.16% | −0.27% | −0.33% (stand-in, run "CI 2026-12-23") |
+| estimate error at +5 nA, 16-phase mean | | model | +0.16% | −0.27% | −0.39% |
 | model against transistors at +5 nA | 3% of span | model | 0.24% | 0.15% | no figure (open) |
-| INL, 100 ms windows, −5 to +10 nA (rows inl and inl_finished) | 0.5% of span | model | 0.024% | 0.029% | 0.012% (stand-in bench) |
-| input-referred noise, 300 windows of 100 ms | 100 pA at fast (40 pA stretch) | model, .noise estimate | 8.0 pA | 8.2 pA | 9.5 pA (stand-in, run "CI 2026-12-23") |
+| INL, 100 ms windows, −5 to +10 nA | 0.5% of span | model | 0.024% | 0.029% | 0.012% |
+| input-referred noise, 300 windows of 100 ms | 100 pA at fast (40 pA stretch) | model, .noise estimate | 8.0 pA | 8.2 pA | 9.3 pA |
 | pull-up charge on cal_cap, mean and 3σ of 30 mismatch samples | ±4.5% | schematic | −10.39 to +13.76% (open) | | |
 | zero-load residual, 8 mismatch samples | ±2% of span | extracted | −0.53 to +0.04% | | |
 | uncalibrated residual, same samples | printed | extracted | −1.54 to +6.69% | | |
@@ -84,7 +84,7 @@ The model rows, the slow stand-ins (the `standin` bench) and the pull-up charge 
 | reset test: unknown bits, bits read | 0, at least 16 | RTL in Icarus | 0 of 848 | | |
 | routing violations, worst slack at slow and fast with 5% derate | 0, ≥ 0 ns | routed logic | 0, 0.265 ns (slow), 0.085 ns (fast) | | |
 
-The slow column has no whole-circuit figure: every slow loop and start-up run stops with "timestep too small" while the sense amplifier decides, because the kit's MOS model has no Newton voltage limiting (Known limits, below). The model bench runs the transistor loop at +5 nA as well, so it stops at slow too and prints nothing there. The slow model figures in the table were computed outside signoff with the model's own functions (`estimate_pct`, `model_inl` and `model_noise` of model/jewelo_model/run.py, as the bench calls them) on the slow params.json that the model bench wrote in run "CI 2026-12-23" before its transistor loop stopped. No row judges them.
+The slow column has no whole-circuit figure: every slow loop and start-up run stops with "timestep too small" while the sense amplifier decides, because the kit's MOS model has no Newton voltage limiting (Known limits, below). The model bench runs no transistor loop, so it finishes at slow and gives the slow INL, noise and stand-in figures. The agreement bench runs the transistor loop at +5 nA beside the model, so at slow it stops like the other loop runs and the agreement has no slow figure.
 
 ## Curves
 
@@ -110,7 +110,7 @@ The drawn core, 129.5 × 124.2 um.
 
 ## Known limits
 
-- The slow corner has no whole-circuit figure, as described above. Its rows (re_hold, estimate, stability, ripple_raw, function, startup, and the model's agreement and INL) are open in signoff/pending with reasons that start with 'tool:'. The slow block testbenches pass, and the part of each slow loop run before its stop held WE − RE at 199.95 to 200.20 mV.
+- The slow corner has no whole-circuit figure, as described above. Its rows (re_hold, estimate, stability, ripple_raw, function, startup and the model's agreement) are open in signoff/pending with reasons that start with 'tool:'. The slow block testbenches pass, and the part of each slow loop run before its stop held WE − RE at 199.95 to 200.20 mV.
 - The pattern dependence of the unit charge is 0.38 to 0.45% against a budget of 0.3%. It bends the model's INL by 0.01 to 0.03% of span.
 - The pull-up unit has a sigma of about 4% over mismatch, and it sets the gain of the estimate. A die two sigma out misses the estimate limit at +10 nA.
 - One period of the whole-circuit testbench costs 0.7 to 0.8 core-seconds against a budget of 0.3.
