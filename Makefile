@@ -12,7 +12,7 @@ CORE_CELLS := cells/core.sp cells/input_stage.sp cells/sources.sp cells/cal_swit
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim layout layout-figure typ cal startup-late model standin-check worst-die sweep logic-bench reset-test flow datasheet-figures \
+.PHONY: all cosim layout layout-figure typ cal startup-late model standin-check worst-die mismatch sweep logic-bench reset-test flow datasheet-figures \
 	test logic-test signoff pending ci clean
 
 all: cosim
@@ -62,6 +62,18 @@ standin-check:
 # the loop at typical and +10 nA on the die whose pull-up lies furthest from nominal, gating nothing
 worst-die: $(COSIM)
 	$(PYTHON) benches/worst_die.py --out $(BUILD)/worst_die
+
+# the loop at typical over the eight mismatch samples at each load, gating nothing;
+# signoff exits 1 when a run stops, and the table counts those runs
+MISMATCH_LOADS ?= -5n,0,5n,10n
+MISMATCH_OUT ?= $(BUILD)/mismatch
+MISMATCH_JOBS ?= 4
+mismatch: $(COSIM) $(CORE_GDS)
+	@mkdir -p $(dir $(MISMATCH_OUT))
+	$(SIGNOFF) sim benches/recorded.toml loop_mismatch --corner typ --at iload=$(MISMATCH_LOADS) \
+	  -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT) > $(MISMATCH_OUT).log 2>&1; \
+	  status=$$?; cat $(MISMATCH_OUT).log; test $$status -le 1
+	$(PYTHON) benches/mismatch_table.py $(MISMATCH_OUT)/spec/loop_mismatch --loads=$(MISMATCH_LOADS) --samples 8
 
 # recorded curves of the model, gating nothing: block runs at three supplies, then the model
 sweep: $(CORE_GDS)

@@ -111,6 +111,20 @@ The slow whole-circuit runs stop in a decision, so the `standin` bench runs the 
 
 The −5 and +15 nA runs stopped before their windows. The mean RE agrees within 0.1 mV. Kf agrees within one count of p0, and the model's band is up to 0.19 mV narrower, since it has no kickback.
 
+## The estimate over mismatch
+
+`make mismatch` runs the loop testbench on the extracted core at typical over the eight mismatch samples that the residual and re_hold_mismatch rows use (seeds 1 to 8), at −5, 0, +5 and +10 nA, 32 runs in all. It gates nothing. The runs come from the `loop_mismatch` bench of benches/recorded.toml, which is the loop bench with two stretch rows of its own at all four loads. Only iload changes between the loads of a sample, so a sample is the same die at every load. signoff stops a run after an hour, since the cores are shared.
+
+benches/mismatch_table.py then reads each run's log with the functions of benches/loop_post.py and prints one line for each die and load: whether the run finished, the periods it simulated, the estimate error (err_pct, % of span), WE − mean RE (we_re_mv), p0, n0, KF and the analysis time per period. Under the table it prints the runs that finished out of those started at each load and in all, the worst finished estimate error and WE − RE, and the finished dies that miss the estimate row (±5% of span) or the re_hold row (200 ± 20 mV), with both limits read from signoff/jewelo.limits.toml. A run that stopped with "timestep too small" has not finished, and neither has one that the time-out cut off. Its line gives the time it stopped at and leaves the figures blank, so a stopped run never counts as a zero. The script fails on a missing run, on a log it cannot read and on a core that is not the extracted one (tests/test_mismatch_table.py).
+
+| Variable | Default | What it sets |
+|---|---|---|
+| `MISMATCH_LOADS` | `-5n,0,5n,10n` | the loads, as given to `--at iload=` |
+| `MISMATCH_OUT` | `build/mismatch` | signoff's output folder; its log goes to `build/mismatch.log` |
+| `MISMATCH_JOBS` | 4 | ngspice runs at once |
+
+For example, `make mismatch MISMATCH_LOADS=10n` runs the eight dies at +10 nA alone.
+
 ## Logic verification and flow
 
 The cocotb testbench (tests/cocotb, the `logic` bench, on Icarus) drives jewelo_logic with the decisions of the loop model and checks all nine outputs every period against the model's register copy of the logic, and every window's counts, NF and IEST at VALID, and that IEST lies within two counts of the load the model was given. Its cases are windows of 256, 2500 and 75,000 cycles, a cell that drifted by 29.5 mV (+10 nA) or 14.7 mV (−5 nA) while the logic calibrated, reset in the middle of a window and right after one, a comparator stuck down (FAULT, KF 0xFFFF), a cell load the loop cannot follow (FAULT after 4096 periods), calibrations with only one sign after the start marker, WIN_CYCLES of 0, 1, 100 and 127, and nine calibration start phases with the pull-up 1% strong. The reset test (tests/reset, the `reset` bench) reads all 106 output bits eight times, under reset with the clock stopped and running and after a second reset in the middle of activity, with the inputs at x and at known values. flow/run.sh takes the logic through the stock OpenROAD flow of the ihp-sg13g2 platform with the clock at its real 40 us, dn_h and dp_h timed from the falling clk_h edge with the 5 us level-shifter budget plus the clk_h shifter's 0.13 us, and the host pins and outputs at a fifth of the period. It then times the routed design with its extracted parasitics at the slow and fast Liberty corners one at a time with a 5% derate and prints the worse of setup and hold at each. Both corners use the flow's one nominal extraction, since the kit's extraction rules have no corners, and the 5% net derate may not cover the whole RC spread. The flow's own `make lvs` fails as installed, and no check here depends on it.
@@ -142,7 +156,7 @@ Set up and run the whole flow, as CI does:
     python3 -m pip install -r requirements.txt
     make ci
 
-`make ci` builds the logic for d_cosim, runs the unit tests (`make test`), runs `signoff run` on each configuration in signoff/ and prints signoff/pending. The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$0, 0.265 ns (slow), 0.085 ns (fast)_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. requirements.txt brings pytest, numpy, matplotlib and cocotb. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+`make ci` builds the logic for d_cosim, runs the unit tests (`make test`), runs `signoff run` on each configuration in signoff/ and prints signoff/pending. The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. requirements.txt brings pytest, numpy, matplotlib and cocotb. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 | Target | What it does |
 |---|---|
@@ -152,6 +166,7 @@ Set up and run the whole flow, as CI does:
 | `make cal` | supplies ramp, reset release, the whole calibration on cal_cap and about 58 periods on the cell, at typical; prints lock_cycles, p0, n0 and KF and writes the waveform that doc/figures.py plots |
 | `make model` | the model's own tests under pytest |
 | `make worst-die` | the gain testbench's 30 samples, then the schematic loop at typical and +10 nA as drawn and with the sources of the sample whose pull-up lies furthest from nominal; prints both estimate errors |
+| `make mismatch` | the loop at typical on the extracted core over the eight mismatch samples at −5, 0, +5 and +10 nA; prints each die's estimate error, WE − RE and KF, the runs that finished, and the dies that miss the estimate or re_hold row |
 | `make sweep` | the model's two recorded curves (Nf against load across supply, dynamic range and noise against window length) |
 | `make datasheet-figures` | the calibration and estimate plots of the datasheet, from the last `make signoff` and `make cal` |
 | `make logic-bench`, `make reset-test`, `make flow` | the cocotb testbench, the reset test and the stock flow, as the sign-off runs them |
@@ -175,7 +190,7 @@ The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell b
 |---|---|
 | cells/ | one SPICE subcircuit a block: input_stage, decision_ff, sources, cal_switches, cal_cap, level_shifter, and the levels above them, core and potentiostat |
 | rtl/ | the logic in SystemVerilog: jewelo_logic, jewelo_lock, jewelo_divider |
-| benches/ | ngspice testbenches, the d_cosim wrapper (benches/cosim), the loop testbench's post script, the worst-die check (worst_die.py), and recorded.toml for the runs outside CI (`make cal`, `make sweep`) |
+| benches/ | ngspice testbenches, the d_cosim wrapper (benches/cosim), the loop testbench's post script, the worst-die check (worst_die.py), the mismatch table (mismatch_table.py), and recorded.toml for the runs outside CI (`make cal`, `make sweep`, `make mismatch`) |
 | model/ | the loop model (jewelo_model), the model bench (bench.py) and the sweep (sweep.py) |
 | flow/ | the stock-flow configuration, constraints and script of the logic |
 | tests/ | the Icarus logic testbench, the cocotb testbench, the reset test, the planted faults and the Python unit tests (tests/model for the model) |
