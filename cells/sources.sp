@@ -76,10 +76,9 @@ xsource3 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
 xsource4 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
 
 * pull-down steering
-* The copies never stop. Between pulses their current comes from VDDA, so
-* the sink node moves by tens of mV instead of falling to VSS. Cutting the
-* copies off would kick ibias by about 10 mV at every edge (10 % pattern
-* dependence).
+* The sink never stops. Between pulses its current comes from VDDA, so node
+* sink moves by tens of mV instead of falling to VSS. Cutting the sink off
+* would kick ibias by about 10 mV at every edge (10 % pattern dependence).
 xsink_out sink dn out VSS sg13_lv_nmos w=1u l=1u ng=1              $ 20 nA at Vgs 0.26 V (ss), off at Vgs -0.2 V
 xsink_idle sink dnb VDDA VSS sg13_lv_nmos w=0.3u l=5u ng=1         $ weak: parks sink near 0.26 V at tt
 xdn_invp dnb dn VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1          $ minimum
