@@ -6,9 +6,9 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (PITCH, Array, Group, Mos, Sheet, Tower, Unit, at, check_spacing, draw_bands,  # noqa: E402
-                     draw_block, dummy_column, gate_via, load_kit, microns, pcell, read_subckt, sd_pad, side_via,
-                     size, snap)
+from drawing import (PITCH, Bank, Channel, Group, Ladder, Mos, Sheet, Tower, Unit, at, check_spacing,  # noqa: E402
+                     draw_bands, draw_block, dummy_column, gate_via, join_channels, load_kit, microns, pcell,
+                     place_group, read_subckt, sd_pad, side_via, size, snap)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build/layout/core.gds")
@@ -52,23 +52,18 @@ def mos_of(element, parts=1):
     return Mos(layout, element.kind, w, microns(element.params["l"]))
 
 
-def unit(elements, name, parts=1, flip=False):
+def unit(elements, name, parts=1, flip=False, **options):
     """A device of the schematic, drain on the left unless flipped."""
     drain, gate, source, _ = elements[name].nodes
     left, right = (source, drain) if flip else (drain, source)
-    return Unit(mos_of(elements[name], parts), left, gate, right, name)
-
-
-def dummy(elements, name, rail, parts=1):
-    return Unit(mos_of(elements[name], parts), rail, rail, rail)
+    return Unit(mos_of(elements[name], parts), left, gate, right, name, **options)
 
 
 def units_of(rows):
-    return [(one.name, one.mos.w, group.well) for row in rows if isinstance(row, list) for group in row
-            for one in group.units if one.name != "dummy"]
+    return [(one.name, one.mos.w, group.well) for row in rows for group in row for one in group.units]
 
 
-def check_drawn(name, elements, units, elsewhere=()):
+def check_drawn(name, elements, units):
     """Every device is drawn in full (parallel parts add up), in a well or substrate on its own bulk."""
     drawn = {}
     for device, w, well in units:
@@ -76,7 +71,7 @@ def check_drawn(name, elements, units, elsewhere=()):
         assert bulk == well, f"{name}: {device} has bulk {bulk} but is drawn in {well}"
         drawn[device] = drawn.get(device, 0) + w
     for element in elements.values():
-        if element.kind in ("nmos", "pmos") and element.name not in elsewhere:
+        if element.kind in ("nmos", "pmos"):
             width, done = microns(element.params["w"]), drawn.get(element.name, 0)
             assert abs(done - width) < 1e-6, f"{name}: {element.name} is drawn {done:g} um wide, not {width:g} um"
 
@@ -338,33 +333,165 @@ def input_stage():
 
 
 # sources
-# The reference, feed and four sink stacks are columns of eight series units, the sinks
-# placed symmetrically about the reference and feed and the array closed by dummy columns.
-# The PMOS diode sits between its four copies, again between dummies.
+# Row one is a bank of NMOS ladders closed by a dummy at each end: the reference (A) and the
+# feed (B) each in two halves placed ABBA, and the sink's halves outside them. The lower half
+# of every ladder is drawn upside down, so the two halves meet at the bottom of the bank in
+# nested Metal1 links. Row two holds the cascodes, the PMOS bank (diode between its four
+# copies, dummies at the ends), the pull-up steering pair beside the copies, and the pull-down
+# steering with both inverters. The bias nets stay left of every dn, dp, dnb and dpb stub.
+
+LINK_FLOOR = 2.55  # room for three link levels between the lower tap and the lowest finger
+
+
+def ladder_of(cell, prefix):
+    names = [name for name in cell if name.startswith(prefix + "_") and name[len(prefix) + 1:].isdigit()]
+    names.sort(key=lambda name: int(name.rsplit("_", 1)[1]))
+    nodes = [cell[names[0]].nodes[0]] + [cell[name].nodes[2] for name in names]
+    assert all(cell[name].nodes[0] == node for name, node in zip(names, nodes)), f"sources: {prefix} in series"
+    return names, nodes
+
+
+def halves(cell, prefix):
+    """The ladder's upper half from its drain, and its lower half from VSS up, both hanging from the top."""
+    names, nodes = ladder_of(cell, prefix)
+    first = cell[names[0]]
+    count = fingers(first)
+    mos, gate, middle = mos_of(first, count), first.nodes[1], len(names) // 2
+    upper = Ladder(mos, nodes[:middle + 1], gate, names[:middle], count)
+    lower = Ladder(mos, nodes[middle:][::-1], gate, names[middle:][::-1], count)
+    return upper, lower
+
+
+def ladder_bank(cell):
+    sink, reference, feed = (halves(cell, prefix) for prefix in ("xsink", "xref", "xfeed"))
+    end = Ladder(reference[0].mos)
+    ladders = [end, sink[1], reference[0], feed[0], feed[1], reference[1], sink[0], end]
+    bank = Bank(layout, "sources_ladders", ladders, "VSS", "top", roof=True, floor=LINK_FLOOR)
+    up = list(bank.gates)
+    for index, ladder in enumerate(ladders):
+        if ladder.nodes and ladder.nodes[0] == "VSS":
+            bank.tie(index, "VSS", "top")
+        elif ladder.nodes:
+            up.append(bank.pad(index, ladder.nodes[0]) + (ladder.nodes[0],))
+    bank.link([(index, len(ladders) - 1 - index, ladders[index].nodes[-1]) for index in (1, 2, 3)])
+    roof = bank.roof.center().y
+    bank.via(1, 0.45, roof, "VSS")
+    up.append((0.45, roof, "VSS"))
+    return bank, up
+
+
+def mirror_bank(cell):
+    """The diode between its copies, each one ladder of a single rung. Facing copy drains are
+    joined in Metal1 and run up to y_bus; the diode's drain meets its gate below the bank."""
+    diode = cell["xpdiode"]
+    count = fingers(diode)
+    pbias, vdda = diode.nodes[1], diode.nodes[2]
+
+    def device(name, mirrored=False):
+        element = cell[name]
+        assert element.nodes[1:3] == [pbias, vdda] and fingers(element) == count, f"sources: {name} in the mirror"
+        return Ladder(mos_of(element, count), [element.nodes[0], vdda], pbias, [name], count, mirrored)
+
+    end = Ladder(mos_of(diode, count))
+    copies = ("xsource1", "xsource2", "xsource3", "xsource4")
+    ladders = [end, device(copies[0], True), device(copies[1]), device("xpdiode"), device(copies[2], True),
+               device(copies[3]), end]
+    bank = Bank(layout, "sources_mirror", ladders, vdda, "bottom")
+    for index in range(1, 6):
+        bank.tie(index, vdda)
+    source = cell[copies[0]].nodes[0]
+    bank.y_bus = snap(bank.high + 0.45)
+    bank.joints = []
+    for left in (1, 4):
+        x1, low, high = bank.strip(left, source)
+        x2 = bank.strip(left + 1, source)[0]
+        bank.rect("Metal1", x1 - 0.15, low, x2 + 0.15, high, source)
+        middle = snap((x1 + x2) / 2)
+        bank.wire("Metal1", middle, high - 0.15, middle, bank.y_bus, source)
+        bank.via(1, middle, bank.y_bus, source)
+        bank.joints.append(middle)
+
+    # diode drain to its gate, and the gates joined in Metal2
+    gx, gy = bank.columns[3]["gate"]
+    x, low, _ = bank.strip(3, pbias)
+    bank.wire("Metal1", x, gy, x, low + 0.15, pbias)
+    bank.wire("Metal1", x, gy, gx, gy, pbias)
+    xs = [column["gate"][0] for column in bank.columns[1:6]]
+    bank.wire("Metal2", min(xs), gy, max(xs), gy, pbias)
+    tie = bank.bottom_tap.center().y
+    bank.via(1, 0.45, tie, vdda)
+    bank.down = [(gx, gy, pbias), (0.45, tie, vdda)]
+    return bank
+
+
+def steering_row(cell):
+    """Row two in a cell of its own, its taps at y = 0. Returns the cell, the terminals that go
+    down and up, and the devices drawn."""
+    row = Sheet(layout, "sources_row")
+    mirror = mirror_bank(cell)
+    cascodes = Group([unit(cell, "xref_cas", flip=True, down=("left", "right")),
+                      unit(cell, "xfeed_cas", down=("left", "right"))], "VSS")
+    # The pair's well is node source, tied to its sources through the tap. xsource_out's gate
+    # contact moves 0.1 um off its tied strip to keep Metal1 apart.
+    pair = Group([unit(cell, "xsource_out", flip=True, tied=("left",), contact=0.1),
+                  unit(cell, "xsource_idle", flip=True, tied=("left",))], "source")
+    pulldown = Group([unit(cell, "xsink_out", down=("left",)), unit(cell, "xsink_idle", down=("left",)),
+                      unit(cell, "xdn_invn"), unit(cell, "xdp_invn")], "VSS")
+    inverters = Group([unit(cell, "xdn_invp"), unit(cell, "xdp_invp")], "VDDA")
+
+    down, up, units = [], [], []
+    x = 0.0
+    for group in (cascodes, mirror, pair, pulldown, inverters):
+        if group is mirror:
+            row.place(mirror, x, 0.0)
+            down += [(snap(x + dx), y, net) for dx, y, net in mirror.down]
+            units += [(name, w, mirror.well) for name, w in mirror.units]
+            mirror_x = x
+            row.mirror_end = x = snap(x + mirror.width)
+        else:
+            below, above, placed, x = place_group(row, group, x, 0.0, emit=group is not pair)
+            down += below
+            up += above
+            units += [(one.name, one.mos.w, group.well) for one in group.units]
+            if group is pair:
+                switch = placed[0]
+        x = snap(x + 3.0)
+
+    # source: the copies' joints along the top of the mirror to xsource_out
+    source = switch.nets["left"]
+    px, py = sd_pad(row, switch, "left")
+    bus = mirror.y_bus
+    row.wire("Metal2", snap(mirror_x + mirror.joints[0]), bus, px, bus, source)
+    row.wire("Metal2", px, py, px, bus, source)
+    row.width = snap(x - 3.0)
+    row.height = snap(max(bus + 0.45, mirror.height))
+    row.shelf = snap(max(y for _, y, _ in up) + 0.2)
+    return row, down, up, units
+
 
 def sources():
     cell = netlist("sources")
+    sheet = Sheet(layout, "sources")
+    sheet.pins = PINS["sources"]
+    bank, rising = ladder_bank(cell)
+    row, falling, up, units = steering_row(cell)
+    units += [(name, w, bank.well) for name, w in bank.units]
+    check_drawn("sources", cell, units)
 
-    def stack(prefix):
-        names = [name for name in cell if name.startswith(prefix + "_") and name[len(prefix) + 1:].isdigit()]
-        names.sort(key=lambda name: int(name.rsplit("_", 1)[1]))
-        nodes = [cell[names[0]].nodes[0]] + [cell[name].nodes[2] for name in names]
-        return mos_of(cell[names[0]]), nodes, cell[names[0]].nodes[1], names
-
-    stacks = {name: stack(name) for name in ("xref", "xsink1", "xsink2", "xsink3", "xsink4", "xfeed")}
-    unit_mos = stacks["xref"][0]
-    order = [None, "xsink1", "xsink2", "xref", "xfeed", "xsink3", "xsink4", None]
-    array = Array([(unit_mos, None, "VSS") if name is None else stacks[name][:3] for name in order], "VSS")
-    steering = [unit(cell, "xref_cas", flip=True), unit(cell, "xfeed_cas"), unit(cell, "xsink_out", flip=True),
-                unit(cell, "xsink_idle"), unit(cell, "xsource_out"), unit(cell, "xdn_invn")]
-    mirror = [dummy(cell, "xpdiode", "VDDA"), unit(cell, "xsource1", flip=True), unit(cell, "xsource2"),
-              unit(cell, "xpdiode", flip=True), unit(cell, "xsource3"), unit(cell, "xsource4", flip=True),
-              dummy(cell, "xpdiode", "VDDA"), unit(cell, "xdn_invp", flip=True)]
-    # xsource_idle has a well of its own on node source
-    idle = [unit(cell, "xsource_idle", flip=True)]
-    rows = [array, [Group(steering, "VSS")], [Group(mirror, "VDDA"), Group(idle, "source")]]
-    in_array = {name for stack_ in stacks.values() for name in stack_[3]}
-    return block("sources", cell, rows, in_array, quiet=QUIET)
+    # Ladders on the left, row two flush right above the channel they share. The channel above
+    # row two starts just over the short devices right of the mirror.
+    width = max(bank.width, row.width)
+    sheet.place(bank, 0.0, 0.0)
+    nets = [net for _, _, net in rising + falling]
+    shared = Channel(nets, bank.height, QUIET, bank.well)
+    row_x, row_y = snap(width - row.width), snap(shared.top + 0.3)
+    sheet.place(row, row_x, row_y)
+    first = rising + [(snap(row_x + x), snap(row_y + y), net) for x, y, net in falling]
+    up = [(snap(row_x + x), snap(row_y + y), net) for x, y, net in up]
+    top = Channel([net for _, _, net in up], snap(row_y + row.shelf), QUIET, "VSS")
+    assert min(x for x, _, _ in up) > row_x + row.mirror_end, "sources: the upper channel runs over the mirror"
+    height = snap(max(top.top + 0.3, row_y + row.height))
+    return join_channels(sheet, [(shared, first), (top, up)], width, PINS["sources"], QUIET, height)
 
 
 # calibration switches
@@ -376,8 +503,8 @@ def cal_switches():
     return block("cal_switches", cell, [[Group(nmos, "VSS")], [Group(pmos, "VDDA")]])
 
 
-def block(name, elements, rows, elsewhere=(), quiet=(), spaced=()):
-    check_drawn(name, elements, units_of(rows), elsewhere)
+def block(name, elements, rows, quiet=(), spaced=()):
+    check_drawn(name, elements, units_of(rows))
     sheet = Sheet(layout, name)
     sheet.pins = PINS[name]
     return draw_block(sheet, rows, PINS[name], quiet, spaced)

@@ -329,10 +329,14 @@ def route_channel(sheet, channel, terminals, reach):
 # rows of devices
 
 class Unit:
-    """One device of a row: its PCell and the nets of its left strip, gate and right strip."""
+    """One device of a row: its PCell and the nets of its left strip, gate and right strip.
 
-    def __init__(self, mos, left, gate, right, name="dummy"):
+    A strip's pad goes up unless its side is in down (pad below the device) or tied (strapped
+    to the group's tap). contact moves the gate contact sideways."""
+
+    def __init__(self, mos, left, gate, right, name="dummy", down=(), tied=(), contact=0.0):
         self.mos, self.left, self.gate, self.right, self.name = mos, left, gate, right, name
+        self.down, self.tied, self.contact = down, tied, contact
 
 
 class Group:
@@ -343,137 +347,84 @@ class Group:
         self.kind = units[0].mos.kind
 
 
-class Array:
-    """Columns of series devices, each column one stack, joined in Metal1 as a serpentine.
-
-    columns: [(mos, nodes from the top to the bottom, gate net)], with nodes None for a dummy column."""
-
-    def __init__(self, columns, ground):
-        self.columns, self.ground = columns, ground
-
-
 # Activ starts 1.9 um above its tap strip: room for the gate contact, and pSD clear of an ntap
 ABOVE_TAP = 1.9
 
 
-def array_width(array):
-    return snap(1.2 + sum(mos.length + 1.0 for mos, _, _ in array.columns) - 1.0 + 0.3)
+def group_width(group):
+    return snap(1.2 + sum(unit.mos.length + 0.6 for unit in group.units) - 0.3)
 
 
 def row_width(groups):
-    return snap(sum(1.2 + sum(unit.mos.length + 0.6 for unit in group.units) - 0.3 for group in groups)
-                + 3.0 * (len(groups) - 1))
+    return snap(sum(group_width(group) for group in groups) + 3.0 * (len(groups) - 1))
 
 
-def draw_array(sheet, array, x0, y):
-    """The array from x0 above a substrate tie at y. Returns the terminals that go up, its top
-    and its right end."""
-    ground = array.ground
-    mos = array.columns[0][0]
-    height = mos.activ.height()
-    pitch = snap(height + 1.1)
-    count = max(len(nodes) - 1 for _, nodes, _ in array.columns if nodes)
-    right = x0 + array_width(array)
-
-    # substrate ties below and above
-    bottom_tap = tap(sheet, "nmos", x0, right, y, ground)
-    lowest = y + ABOVE_TAP
-    top_device = lowest + pitch * (count - 1)
-    top_tap_y = snap(top_device + height + 0.8)
-    top_tap = tap(sheet, "nmos", x0, right, top_tap_y, ground)
-    terminals = [(x0 + 0.45, top_tap.center().y, ground)]
-    sheet.via(1, x0 + 0.45, top_tap.center().y, ground)
-
-    x = x0 + 1.2
-    for mos, nodes, gate in array.columns:
-        if not nodes:
-            dummy_column(sheet, mos, x, lowest, top_device + height, ground,
-                         bottom_tap.center().y, top_tap.center().y)
-            x += mos.length + 1.0
-            continue
-        placed = []
-        for k in range(count):
-            yk = top_device - k * pitch
-            upper, lower = nodes[k], nodes[k + 1]
-            left, right_net = (upper, lower) if k % 2 == 0 else (lower, upper)
-            placed.append(place_mos(sheet, mos, x, yk, left, gate, right_net))
-
-        # serpentine: each lower strip meets the upper strip of the device below
-        for k in range(count - 1):
-            sx = placed[k].right_x if k % 2 == 0 else placed[k].left_x
-            sheet.wire("Metal1", sx, placed[k + 1].top - 0.15, sx, placed[k].bottom + 0.15, nodes[k + 1])
-        last = placed[-1]
-        sx = last.right_x if (count - 1) % 2 == 0 else last.left_x
-        sheet.wire("Metal1", sx, bottom_tap.center().y, sx, last.bottom + 0.15, nodes[-1])
-        for one in placed:
-            gate_via(sheet, one)
-        terminals.append(sd_pad(sheet, placed[0], "left") + (nodes[0],))
-        terminals.append((placed[-1].gate_x, placed[-1].gate_via_y, gate))
-        x += mos.length + 1.0
-    return terminals, snap(top_tap_y + 0.78), right
+def place_group(sheet, group, start, tap_y, emit=True):
+    """The group from start, above its tap strip at tap_y, with a terminal on the tap unless emit
+    is false. Returns the terminals that go down and up, the placed devices and the right end."""
+    x, positions = start + 1.2, []
+    for unit in group.units:
+        positions.append(x)
+        x += unit.mos.length + 0.6
+    end = snap(x - 0.6 + 0.3)
+    bottom = snap(tap_y + ABOVE_TAP)
+    strip = tap(sheet, group.kind, start, end, tap_y, group.well)
+    down, up, placed = [], [], []
+    if emit:
+        sheet.via(1, start + 0.45, strip.center().y, group.well)
+        down.append((start + 0.45, strip.center().y, group.well))
+    for unit, px in zip(group.units, positions):
+        one = place_mos(sheet, unit.mos, px, bottom, unit.left, unit.gate, unit.right, unit.contact)
+        placed.append(one)
+        down.append(gate_via(sheet, one) + (one.nets["gate"],))
+        for side in ("left", "right"):
+            if side in unit.tied:
+                strip_x = one.left_x if side == "left" else one.right_x
+                sheet.wire("Metal1", strip_x, strip.center().y, strip_x, one.bottom + 0.15, one.nets[side])
+            elif side in unit.down:
+                down.append(sd_pad(sheet, one, side, "bottom") + (one.nets[side],))
+            else:
+                up.append(sd_pad(sheet, one, side) + (one.nets[side],))
+    if group.kind == "pmos":
+        # One well and one pSD over the group. The PCells' own pSD pieces leave notches
+        # narrower than pSD.b allows between neighbours.
+        highest = max(one.top for one in placed)
+        sheet.rect("NWell", start - 0.24, tap_y - 0.24, end + 0.24, highest + 0.45)
+        last = placed[-1].x + placed[-1].mos.length
+        sheet.rect("pSD", positions[0] - 0.18, bottom - 0.3, last + 0.18, highest + 0.3)
+    return down, up, placed, end
 
 
 def draw_row(sheet, groups, x0, y, quiet=(), spaced=()):
     """One row of groups from x0, above a gate channel that starts at y. Returns the gate channel
     with its terminals, the terminals that go up, the row's top and its right end."""
-    x, spans = x0, []
-    for group in groups:
-        start = x
-        x += 1.2
-        positions = []
-        for unit in group.units:
-            positions.append(x)
-            x += unit.mos.length + 0.6
-        end = x - 0.6 + 0.3
-        spans.append((group, start, end, positions))
-        x = end + 3.0
-    right = x - 3.0
-
     down_nets = [unit.gate for group in groups for unit in group.units] + [group.well for group in groups]
     gate_channel = Channel(down_nets, y, quiet, groups[0].well, spaced)
     tap_y = snap(gate_channel.top + 0.3)
-    bottom = snap(tap_y + ABOVE_TAP)
-    down, up, top = [], [], bottom
-    for group, start, end, positions in spans:
-        strip = tap(sheet, group.kind, start, end, tap_y, group.well)
-        sheet.via(1, start + 0.45, strip.center().y, group.well)
-        down.append((start + 0.45, strip.center().y, group.well))
-        placed = [place_mos(sheet, unit.mos, px, bottom, unit.left, unit.gate, unit.right)
-                  for unit, px in zip(group.units, positions)]
-        for one in placed:
-            down.append(gate_via(sheet, one) + (one.nets["gate"],))
-            up.append(sd_pad(sheet, one, "left") + (one.nets["left"],))
-            up.append(sd_pad(sheet, one, "right") + (one.nets["right"],))
-            top = max(top, one.top)
-        if group.kind == "pmos":
-            # One well and one pSD over the group. The PCells' own pSD pieces leave notches
-            # narrower than pSD.b allows between neighbours.
-            highest = max(one.top for one in placed)
-            sheet.rect("NWell", start - 0.24, tap_y - 0.24, end + 0.24, highest + 0.45)
-            last = placed[-1].x + placed[-1].mos.length
-            sheet.rect("pSD", positions[0] - 0.18, bottom - 0.3, last + 0.18, highest + 0.3)
-    return (gate_channel, down), up, snap(top + 0.3), right
+    down, up, top, x = [], [], snap(tap_y + ABOVE_TAP), x0
+    for group in groups:
+        below, above, placed, end = place_group(sheet, group, x, tap_y)
+        down += below
+        up += above
+        top = max([top] + [one.top for one in placed])
+        x = end + 3.0
+    return (gate_channel, down), up, snap(top + 0.3), x - 3.0
 
 
 def draw_block(sheet, rows, pins, quiet=(), spaced=()):
-    """Rows from the bottom up, each a list of Groups or an Array, then their channels and a spine.
-    Rows end flush on the right, the spine's side, which keeps tracks short.
+    """Rows of Groups from the bottom up, then their channels and a spine. Rows end flush on the
+    right, the spine's side, which keeps tracks short.
 
     Nets in pins leave the block: their tracks run on to the block's right edge, listed in sheet.ends.
     Nets in quiet run between supply tracks and beside empty columns, nets in spaced between
     empty tracks."""
     channels, y, right = [], 0.0, 0.0
-    widths = [array_width(row) if isinstance(row, Array) else row_width(row) for row in rows]
+    widths = [row_width(row) for row in rows]
     for row, width in zip(rows, widths):
         x0 = snap(max(widths) - width)
-        if isinstance(row, Array):
-            up, top, row_right = draw_array(sheet, row, x0, y)
-            shield = row.ground
-        else:
-            below, up, top, row_right = draw_row(sheet, row, x0, y, quiet, spaced)
-            channels.append(below)
-            shield = row[0].well
-        channel = Channel([net for _, _, net in up], top, quiet, shield, spaced)
+        below, up, top, row_right = draw_row(sheet, row, x0, y, quiet, spaced)
+        channels.append(below)
+        channel = Channel([net for _, _, net in up], top, quiet, row[0].well, spaced)
         channels.append((channel, up))
         y = snap(channel.top + 0.3)
         right = max(right, row_right)
@@ -516,6 +467,128 @@ def join_channels(sheet, channels, right, pins, quiet=(), height=0.0, drops=None
         sheet.wire("Metal4", column[net], min(tracks), column[net], max(tracks), net)
     sheet.edge, sheet.height, sheet.drops = edge, height, drops
     return sheet
+
+
+# banks of ladders
+
+class Ladder:
+    """A column of a bank: rungs in series from nodes[0] at the top to nodes[-1] at the bottom, each
+    rung `fingers` parallel fingers of mos on gate, named by names (one name a rung). Rungs snake
+    down, the first with nodes[0] on its left strip, or on its right one if mirrored. Without nodes
+    it is a dummy on the bank's well."""
+
+    def __init__(self, mos, nodes=None, gate=None, names=(), fingers=1, mirrored=False):
+        self.mos, self.nodes, self.gate, self.names = mos, nodes, gate, list(names)
+        self.fingers, self.mirrored = fingers, mirrored
+        self.slots = fingers * (len(nodes) - 1) if nodes else 0
+
+
+# Fingers of a ladder stand this far apart. Their gates and the gaps between them are one poly
+# sheet, so no finger needs a contact of its own.
+FINGER_GAP = 0.4
+
+
+class Bank(Sheet):
+    """Ladders side by side above a tap strip, and below a second one if roofed, in a cell of its own.
+
+    The origin is the lower left corner of the lower tap. Every finger sits on one pitch, the lowest
+    floor above the origin, and each ladder's gate is contacted once, above its top finger or below
+    its lowest. The caller joins the strips (pad, tie, link) and lists the terminals."""
+
+    def __init__(self, layout, name, ladders, well, gate_end="top", roof=False, floor=ABOVE_TAP, gap=1.0):
+        super().__init__(layout, name)
+        self.well = well
+        self.kind = ladders[0].mos.kind
+        self.width = snap(1.2 + sum(ladder.mos.length for ladder in ladders) + gap * (len(ladders) - 1) + 0.3)
+        finger = max(ladder.mos.w for ladder in ladders if ladder.nodes)
+        pitch = snap(finger + FINGER_GAP)
+        slots = max(ladder.slots for ladder in ladders)
+        self.low = snap(floor)
+        self.high = snap(self.low + pitch * (slots - 1) + finger)
+        self.bottom_tap = tap(self, self.kind, 0.0, self.width, 0.0, well)
+        self.roof = None
+        if roof:
+            self.roof = tap(self, self.kind, 0.0, self.width, snap(self.high + 0.8), well)
+            self.height = snap(self.roof.top + 0.09)
+        else:
+            self.height = snap(self.high + 0.3)
+
+        self.columns, self.gates, self.units = [], [], []
+        x = 1.2
+        for ladder in ladders:
+            if ladder.nodes:
+                self.columns.append(self.ladder(ladder, x, pitch, slots, gate_end))
+            else:
+                above = self.roof.center().y if roof else self.high
+                dummy_column(self, ladder.mos, x, self.low, self.high, well, self.bottom_tap.center().y, above)
+                self.columns.append({"strips": {}, "gate": None})
+            x = snap(x + ladder.mos.length + gap)
+
+        if self.kind == "pmos":
+            self.rect("NWell", -0.24, -0.24, self.width + 0.24, self.height + 0.24)
+            self.rect("pSD", 1.02, self.low - 0.3, x - gap + 0.18, self.high + 0.3)
+
+    def ladder(self, ladder, x, pitch, slots, gate_end):
+        mos, placed, strips = ladder.mos, [], {}
+        for k in range(len(ladder.nodes) - 1):
+            upper, lower = ladder.nodes[k], ladder.nodes[k + 1]
+            left, right = (upper, lower) if (k % 2 == 0) != ladder.mirrored else (lower, upper)
+            for finger in range(ladder.fingers):
+                y = snap(self.low + pitch * (slots - 1 - k * ladder.fingers - finger))
+                one = place_mos(self, mos, x, y, left, ladder.gate, right, None)
+                placed.append(one)
+                self.units.append((ladder.names[k], mos.w))
+                for strip_x, net in ((one.left_x, left), (one.right_x, right)):
+                    _, low, high = strips.get(net, (strip_x, one.bottom, one.top))
+                    strips[net] = (strip_x, min(low, one.bottom), max(high, one.top))
+        for net, (strip_x, low, high) in strips.items():
+            self.rect("Metal1", strip_x - 0.15, low, strip_x + 0.15, high, net)
+
+        # one poly sheet over the gates and the gaps between them, contacted at gate_end
+        left = x + mos.gate.left - mos.activ.left
+        right = x + mos.gate.right - mos.activ.left
+        bottom, top = min(one.bottom for one in placed), max(one.top for one in placed)
+        self.rect("GatPoly", left, bottom, right, top)
+        cx = snap(x + mos.gate.center().x - mos.activ.left)
+        edge = self.high if gate_end == "top" else self.low
+        cy = snap(edge + 0.38 if gate_end == "top" else edge - 0.38)
+        self.rect("GatPoly", cx - 0.15, min(cy, edge) - 0.15, cx + 0.15, max(cy, edge) + 0.15)
+        self.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        self.rect("Metal1", cx - 0.17, cy - 0.15, cx + 0.17, cy + 0.15, ladder.gate)
+        self.via(1, cx, cy, ladder.gate)
+        self.gates.append((cx, cy, ladder.gate))
+        return {"strips": strips, "gate": (cx, cy)}
+
+    def strip(self, index, net):
+        return self.columns[index]["strips"][net]
+
+    def pad(self, index, net):
+        """Metal1 pad and Via1 on the top end of a strip; returns the via centre."""
+        x, _, high = self.strip(index, net)
+        self.rect("Metal1", x - 0.15, high - 0.2, x + 0.15, high + 0.3, net)
+        y = snap(high + 0.1)
+        self.via(1, x, y, net)
+        return x, y
+
+    def tie(self, index, net, end="bottom"):
+        """The strip run on to the tap at that end."""
+        x, low, high = self.strip(index, net)
+        if end == "bottom":
+            self.wire("Metal1", x, self.bottom_tap.center().y, x, low + 0.15, net)
+        else:
+            self.wire("Metal1", x, high - 0.15, x, self.roof.center().y, net)
+
+    def link(self, pairs):
+        """Joins [(index, index, net)] in Metal1 below the lowest fingers, one level a pair, the
+        narrowest highest so that every pair's legs stay outside the pairs above it."""
+        ends = [tuple(self.strip(index, net)[0] for index in (first, second)) + (net,)
+                for first, second, net in pairs]
+        ends.sort(key=lambda end: abs(end[1] - end[0]))
+        for level, (x1, x2, net) in enumerate(ends):
+            y = snap(self.low - 0.45 - 0.5 * level)
+            for x in (x1, x2):
+                self.wire("Metal1", x, y, x, self.low + 0.15, net)
+            self.wire("Metal1", x1, y, x2, y, net)
 
 
 # towers

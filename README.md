@@ -149,7 +149,7 @@ One testbench can be run alone while designing, for example `signoff sim signoff
 
 ## Drawn core
 
-The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell by `layout/draw_core.py`, a short klayout.db script that places the kit's SG13_dev PCells and joins them with straight wires and vias. The blocks sit in a column on the left, the shared nets run up a spine of Metal4 columns on their right, and the four MIM units of cal_cap lie over the transistors with their VSS bottom plate between them and ccal. The input stage is about 34 um square next to the pins: each PMOS pair is a 2×2 common-centroid block of 7-finger columns between two dummy columns, and its NMOS stacks are one column interleaved ABBAAB. In the sources the four sink stacks sit symmetrically about their reference and feed stacks with a dummy column at each end, and the PMOS diode sits between its four copies, again between dummies. Each dummy column is one device as tall as the column of fingers or stack units beside it, so it gives them the same Activ edge and gate at the same spacing while ngspice evaluates one transistor instead of eight or fifteen.
+The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell by `layout/draw_core.py`, a short klayout.db script that places the kit's SG13_dev PCells and joins them with straight wires and vias. The blocks sit in a column on the left, the shared nets run up a spine of Metal4 columns on their right, and the four MIM units of cal_cap lie over the transistors with their VSS bottom plate between them and ccal. The input stage is about 34 um square next to the pins: each PMOS pair is a 2×2 common-centroid block of 7-finger columns between two dummy columns, and its NMOS stacks are one column interleaved ABBAAB. In the sources the NMOS ladders form one bank of eight columns of sixteen fingers, closed by a dummy at each end. The reference and the feed are each split into two halves placed ABBA about the centre of the bank, with the sink's halves outside them, and every lower half is drawn upside down, so the two halves of a ladder meet in short links below the bank. The PMOS diode stands between its four copies in a second bank, again between dummies, with the pull-up steering pair right beside the copies to keep node source short. Each dummy column is one device as tall as the column of fingers or stack units beside it, so it gives them the same Activ edge and gate at the same spacing while ngspice evaluates one transistor instead of up to sixteen.
 
 ![Core layout](layout/core_layout.png)
 
