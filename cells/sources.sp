@@ -1,79 +1,80 @@
 * Pulsed 20 nA pull-down and pull-up sources, mirrored from IBIAS
 .subckt sources VDDA VSS ibias dn dp out
 
-* NMOS mirrors are ladders of 1u x 10u fingers in series, a few fingers side by side
+* NMOS mirrors are ladders of 10 um long devices in series, one or two 2 um fingers
 * in each rung. A single 10 um device loses up to 15 % to DIBL at ff/60 C, because
 * IBIAS sits at only 0.15 V there. The reference and the PMOS feed each sit under a
 * wide cascode on ibias, so their ladders see about the same drain voltage as the
 * sink does behind its switch.
 *
 * The pull-up carries the estimate's gain: IBIAS times feed over reference times the
-* PMOS copies over their diode. The reference and the feed are therefore 16 rungs of
-* two fingers (320 um2 each), and the PMOS devices are long. The sink's error cancels
-* in Kf, so it is one ladder of eight rungs. Its fingers are 1.015 um, which centres
-* the pull-down between the corners (the shallower ladder reads 1.8 % lower at
-* ff/60 C than at ss/0 C).
+* PMOS copies over their diode. The reference and the feed are therefore 16 rungs
+* (320 um2 each), and the PMOS devices are long. The sink's error cancels in Kf, so
+* it is one ladder of eight rungs of two fingers. Its fingers are 2.01 um, which
+* centres the pull-down between the corners (the shallower ladder reads 2 % lower
+* at ff/60 C than at ss/0 C). Every finger is a device of its own in the extracted
+* netlist and costs time in every whole-circuit run, so the fingers are wide.
 
 * reference
 xref_cas ibias ibias ref VSS sg13_lv_nmos w=10u l=1u ng=1           $ wide: small Vgs, sets ref near the sink drain level
-xref_1 ref ibias ref_1 VSS sg13_lv_nmos w=2u l=10u ng=2            $ two 1u fingers a rung, 5 nA
-xref_2 ref_1 ibias ref_2 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
-xref_3 ref_2 ibias ref_3 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
-xref_4 ref_3 ibias ref_4 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
-xref_5 ref_4 ibias ref_5 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
-xref_6 ref_5 ibias ref_6 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
-xref_7 ref_6 ibias ref_7 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
-xref_8 ref_7 ibias ref_8 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
-xref_9 ref_8 ibias ref_9 VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
-xref_10 ref_9 ibias ref_10 VSS sg13_lv_nmos w=2u l=10u ng=2        $ rung
-xref_11 ref_10 ibias ref_11 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xref_12 ref_11 ibias ref_12 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xref_13 ref_12 ibias ref_13 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xref_14 ref_13 ibias ref_14 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xref_15 ref_14 ibias ref_15 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xref_16 ref_15 ibias VSS VSS sg13_lv_nmos w=2u l=10u ng=2          $ rung
+xref_1 ref ibias ref_1 VSS sg13_lv_nmos w=2u l=10u ng=1            $ 5 nA
+xref_2 ref_1 ibias ref_2 VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
+xref_3 ref_2 ibias ref_3 VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
+xref_4 ref_3 ibias ref_4 VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
+xref_5 ref_4 ibias ref_5 VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
+xref_6 ref_5 ibias ref_6 VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
+xref_7 ref_6 ibias ref_7 VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
+xref_8 ref_7 ibias ref_8 VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
+xref_9 ref_8 ibias ref_9 VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
+xref_10 ref_9 ibias ref_10 VSS sg13_lv_nmos w=2u l=10u ng=1        $ rung
+xref_11 ref_10 ibias ref_11 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xref_12 ref_11 ibias ref_12 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xref_13 ref_12 ibias ref_13 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xref_14 ref_13 ibias ref_14 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xref_15 ref_14 ibias ref_15 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xref_16 ref_15 ibias VSS VSS sg13_lv_nmos w=2u l=10u ng=1          $ rung
 
 * sink
-xsink_1 sink ibias sink_1 VSS sg13_lv_nmos w=4.06u l=10u ng=4         $ four fingers a rung, four times the reference
-xsink_2 sink_1 ibias sink_2 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
-xsink_3 sink_2 ibias sink_3 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
-xsink_4 sink_3 ibias sink_4 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
-xsink_5 sink_4 ibias sink_5 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
-xsink_6 sink_5 ibias sink_6 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
-xsink_7 sink_6 ibias sink_7 VSS sg13_lv_nmos w=4.06u l=10u ng=4       $ rung
-xsink_8 sink_7 ibias VSS VSS sg13_lv_nmos w=4.06u l=10u ng=4          $ rung
+xsink_1 sink ibias sink_1 VSS sg13_lv_nmos w=4.02u l=10u ng=2         $ four times the reference
+xsink_2 sink_1 ibias sink_2 VSS sg13_lv_nmos w=4.02u l=10u ng=2       $ rung
+xsink_3 sink_2 ibias sink_3 VSS sg13_lv_nmos w=4.02u l=10u ng=2       $ rung
+xsink_4 sink_3 ibias sink_4 VSS sg13_lv_nmos w=4.02u l=10u ng=2       $ rung
+xsink_5 sink_4 ibias sink_5 VSS sg13_lv_nmos w=4.02u l=10u ng=2       $ rung
+xsink_6 sink_5 ibias sink_6 VSS sg13_lv_nmos w=4.02u l=10u ng=2       $ rung
+xsink_7 sink_6 ibias sink_7 VSS sg13_lv_nmos w=4.02u l=10u ng=2       $ rung
+xsink_8 sink_7 ibias VSS VSS sg13_lv_nmos w=4.02u l=10u ng=2          $ rung
 
 * PMOS bias feed
 xfeed_cas pbias ibias feed VSS sg13_lv_nmos w=10u l=1u ng=1        $ same as xref_cas, so the feed sees the reference's drain voltage
-xfeed_1 feed ibias feed_1 VSS sg13_lv_nmos w=2u l=10u ng=2         $ matched to the reference
-xfeed_2 feed_1 ibias feed_2 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xfeed_3 feed_2 ibias feed_3 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xfeed_4 feed_3 ibias feed_4 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xfeed_5 feed_4 ibias feed_5 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xfeed_6 feed_5 ibias feed_6 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xfeed_7 feed_6 ibias feed_7 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xfeed_8 feed_7 ibias feed_8 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xfeed_9 feed_8 ibias feed_9 VSS sg13_lv_nmos w=2u l=10u ng=2       $ rung
-xfeed_10 feed_9 ibias feed_10 VSS sg13_lv_nmos w=2u l=10u ng=2     $ rung
-xfeed_11 feed_10 ibias feed_11 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
-xfeed_12 feed_11 ibias feed_12 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
-xfeed_13 feed_12 ibias feed_13 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
-xfeed_14 feed_13 ibias feed_14 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
-xfeed_15 feed_14 ibias feed_15 VSS sg13_lv_nmos w=2u l=10u ng=2    $ rung
-xfeed_16 feed_15 ibias VSS VSS sg13_lv_nmos w=2u l=10u ng=2        $ rung
+xfeed_1 feed ibias feed_1 VSS sg13_lv_nmos w=2u l=10u ng=1         $ matched to the reference
+xfeed_2 feed_1 ibias feed_2 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xfeed_3 feed_2 ibias feed_3 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xfeed_4 feed_3 ibias feed_4 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xfeed_5 feed_4 ibias feed_5 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xfeed_6 feed_5 ibias feed_6 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xfeed_7 feed_6 ibias feed_7 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xfeed_8 feed_7 ibias feed_8 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xfeed_9 feed_8 ibias feed_9 VSS sg13_lv_nmos w=2u l=10u ng=1       $ rung
+xfeed_10 feed_9 ibias feed_10 VSS sg13_lv_nmos w=2u l=10u ng=1     $ rung
+xfeed_11 feed_10 ibias feed_11 VSS sg13_lv_nmos w=2u l=10u ng=1    $ rung
+xfeed_12 feed_11 ibias feed_12 VSS sg13_lv_nmos w=2u l=10u ng=1    $ rung
+xfeed_13 feed_12 ibias feed_13 VSS sg13_lv_nmos w=2u l=10u ng=1    $ rung
+xfeed_14 feed_13 ibias feed_14 VSS sg13_lv_nmos w=2u l=10u ng=1    $ rung
+xfeed_15 feed_14 ibias feed_15 VSS sg13_lv_nmos w=2u l=10u ng=1    $ rung
+xfeed_16 feed_15 ibias VSS VSS sg13_lv_nmos w=2u l=10u ng=1        $ rung
 
 * PMOS diode and source copies
-* Five long devices, the diode and four copies, 128 um2 each in 2 um fingers. The
+* Five long devices, the diode and four copies, 128 um2 each in two fingers. The
 * diode's error is shared by all four copies, so it is as large as one of them.
 * W/L = 2 keeps Vsg near 0.3 V at ss/0 C, which leaves the feed 0.15 V at
-* VDDA = 0.45 V. The copies' fingers are 2.035 um, 1.75 % wider than the diode's,
+* VDDA = 0.45 V. The copies' fingers are 8.14 um, 1.75 % wider than the diode's,
 * because the feed carries 0.8 to 2.4 % less than IBIAS: the 980 um2 of gate on
 * ibias tunnels the rest into the channels below it.
-xpdiode pbias pbias VDDA VDDA sg13_lv_pmos w=16u l=8u ng=8         $ 5 nA
-xsource1 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
-xsource2 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
-xsource3 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
-xsource4 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=8     $ copy
+xpdiode pbias pbias VDDA VDDA sg13_lv_pmos w=16u l=8u ng=2         $ 5 nA
+xsource1 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=2     $ copy
+xsource2 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=2     $ copy
+xsource3 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=2     $ copy
+xsource4 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=2     $ copy
 
 * pull-down steering
 * The sink never stops. Between pulses its current comes from VDDA, so node
