@@ -67,14 +67,14 @@ xfeed_16 feed_15 ibias VSS VSS sg13_lv_nmos w=2u l=10u ng=1        $ rung
 * Five long devices, the diode and four copies, 128 um2 each in two fingers. The
 * diode's error is shared by all four copies, so it is as large as one of them.
 * W/L = 2 keeps Vsg near 0.3 V at ss/0 C, which leaves the feed 0.15 V at
-* VDDA = 0.45 V. The copies' fingers are 8.14 um, 1.75 % wider than the diode's,
+* VDDA = 0.45 V. The copies' fingers are 8.12 um, 1.5 % wider than the diode's,
 * because the feed carries 0.8 to 2.4 % less than IBIAS: the 980 um2 of gate on
 * ibias tunnels the rest into the channels below it.
 xpdiode pbias pbias VDDA VDDA sg13_lv_pmos w=16u l=8u ng=2         $ 5 nA
-xsource1 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=2     $ copy
-xsource2 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=2     $ copy
-xsource3 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=2     $ copy
-xsource4 source pbias VDDA VDDA sg13_lv_pmos w=16.28u l=8u ng=2     $ copy
+xsource1 source pbias VDDA VDDA sg13_lv_pmos w=16.24u l=8u ng=2     $ copy
+xsource2 source pbias VDDA VDDA sg13_lv_pmos w=16.24u l=8u ng=2     $ copy
+xsource3 source pbias VDDA VDDA sg13_lv_pmos w=16.24u l=8u ng=2     $ copy
+xsource4 source pbias VDDA VDDA sg13_lv_pmos w=16.24u l=8u ng=2     $ copy
 
 * pull-down steering
 * The sink never stops. Between pulses its current comes from VDDA, so node
