@@ -161,3 +161,19 @@ So the stop is the known one of ngspice with the kit's PSP model during a decisi
 
 ## Worst-die probe read cut lines
 The first `make worst-die` took each source device's w, l, delvto and factuo from ngspice's `listing expand`. ngspice cuts that listing's long lines and writes its warnings into the middle of them on a shared stream, so the device xref_6 came without its delvto, and on the sixteen-unit circuit xsource_idle's name came out as "nsg1Warning:". The script now takes only the names from the listing, with standard output and warnings kept apart, asks each parameter with `print @device[param]` after an operating point, fails on any device that ngspice cannot find, and checks that the nominal gain testbench with only those devices altered gives the sample's charge back (0.88850 against 0.88851 pC for sample 16).
+
+## The gain under mismatch, fixed
+The three attempts above all kept the PMOS units at 2u x 1u and the NMOS units at 1u x 10u, and the copies' drains on node source, which swings between out and the idle level at every run start. The design now takes the area where it sets the gain and moves the swing off the copies:
+1. The PMOS diode and its four copies are five equal 16u x 8u devices (128 um2 each, a sixteenth of the old sigma per device). With the diode and copies the same device, they still match across corners, where the four parallel 2u x 4u devices of the diode alone had put the pull-up 17 to 26% low.
+2. The reference and the feed are 16 rungs of 2u x 10u (320 um2 each, four times the old stacks), so their ratio to the sink, whose error cancels in Kf, no longer matters for the gain.
+3. The pull-up is steered by two PMOS with their gates at 0 when on, so node source rests at one Vsg whichever way the current goes. The copies' drain capacitance then no longer sets the pattern dependence, and the copies keep their headroom at slow with out at 0.25 V (19.9 nA, where the NMOS switch gave 15.7 nA).
+
+In the gain testbench at typical over 30 mismatch samples the pull-up charge on cal_cap has a mean of +0.21% and a sigma of 1.16%, a figure of 3.69% against 4.5% (run "gain 2026-12-24", schematic). The pattern dependence fell to 0.16 to 0.27%, inside its 0.3% budget at every corner. A device-by-device estimate from the kit's mismatch coefficients (2.2 mV·um PMOS, 3.9 mV·um NMOS, about 30 %/V in weak inversion) gives 1.1%.
+
+Three smaller failures came on the way. A reference and feed of eight rungs of four fingers (W/L of 1/20 instead of 1/80, the same area) put the pull-up 5.8% high at fast, because ibias fell so low there that the reference's cascode, whose gate and drain share ibias, sat in triode with 5 mV across it while the feed's cascode was saturated, and the feed stood 61 mV higher than the reference (scratch operating points, 2026-12-24). The 16-rung ladders at W/L 1/80 keep it within 0.3%. A sink drawn as one 4.06 um finger a rung read 25% high against two 2.03 um fingers (narrow-width effect, sources testbench at three corners), so the sink uses 2 um fingers like the reference. And a single sink ladder of 16 eight-finger rungs (1280 um2) took the pull-up 5% low at fast: the gates on ibias tunnel a share of IBIAS into the channels below them, about 0.18 pA/um2 at ff and 60 C, so the reference carried only 4.65 of the 5 nA. The sink stays at eight rungs, and the copies are 1.5% wider than the diode to centre the pull-up, since the feed still carries 0.8 to 2.4% less than IBIAS (operating points at the three corners).
+
+## Every finger is an extracted device
+The first drawing of the new sources used 1 um fingers in the NMOS rungs and 2 um fingers in the PMOS devices, as the old units had. Magic extracts each finger as a device of its own, so the extracted core grew from 121 to 206 transistors, which would have cost every whole-circuit run about 40% more time. The rungs of the reference and feed are now one 2 um finger each, the sink's two, and each PMOS device has two 8 um fingers: 128 transistors in the extracted core (12 of them dummies), `make layout` SIGNOFF PASS with core_unit_current at 0.40% (typical), 0.50% (slow) and 0.58% (fast) (run "layout 2026-12-24b").
+
+## Metal1 links under the ladder bank
+The first drawing of the ladder bank put its lowest Metal1 link 0.21 um from the wide Metal1 of the lower tap, and DRC flagged M1.e (0.22 um beside a line wider than 0.3 um over more than 1 um). The bank's floor moved up from 2.5 to 2.55 um.
