@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. Each finding below was worked as a concrete case, the plan was changed, and the change is covered by a test or a run. No limit of the specification was eased. Findings D8 and D9 come from a second review of the plan, and D10 to D16 from the review of the first circuit and its changes.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. Each finding below was worked as a concrete case, the plan was changed, and the change is covered by a test or a run. No limit of the specification was eased. Findings D8 and D9 come from a second review of the plan, D10 to D16 from the review of the first circuit and its changes, D17 and D18 from the review of the drawn core, and D19 to D24 from the review of the model, the gain testbench and the plan of the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +95,40 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - D17
      - The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap is the block's gain, and its mismatch is a gain error. With one 2u x 1u PMOS diode the pull-up had a sigma of 4.0% over 30 samples, which puts a die under two sigma outside the estimate row at +10 nA.
      - high
-     - The gain testbench delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges. A sixteen-unit PMOS diode gives sigma 2.3% on the schematic and was drawn, but the loop runs on its extracted core stopped in most decisions that ended them, so the design keeps one unit. The budget of 4.5% for the mean and 3 sigma is still missed (Design failures); on the sample furthest out the loop misses the estimate row at +10 nA (-7.10% of span).
+     - The gain testbench delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges. The pull-up's mirror was rebuilt (D19): five equal 16u x 8u PMOS devices, reference and feed ladders of 320 um2 drawn ABBA, and PMOS steering of the copies.
      - Row ``gain_mismatch`` (30 samples at typical), ``bias_recovery`` at every corner, the unit rows, and ``make worst-die`` outside CI.
    * - D18
      - Every slow whole-circuit run stops in a sense-amplifier decision (D10), so the slow rows have no transistor figure.
      - high
-     - The ``standin`` bench runs only the block testbenches and the model at the corner, and prints the slow loop's figures as model figures. ``make standin-check`` holds the model to what the stopped slow runs reached.
-     - Rows ``re_hold_standin``, ``stability_standin``, ``estimate_standin``, ``function_standin``, ``startup_standin`` and ``inl_standin`` at slow, beside the 'tool:' rows of the pending list.
+     - The ``model`` bench runs only the block testbenches and the model at the corner, and prints the slow loop's figures as model figures. ``make standin-check`` holds the model to what the stopped slow runs reached.
+     - Rows ``re_hold_standin``, ``stability_standin``, ``estimate_standin``, ``function_standin`` and ``startup_standin`` at slow, beside the 'tool:' rows of the pending list. The locked ``inl`` row has its own slow figure from the same bench.
+   * - D19
+     - At typical and +10 nA on the extracted core, three of seven finished mismatch runs missed the estimate row (down to -7.11% of span) with KF 8 to 9% low, because a pull-up 7.5% strong moves the estimate past 5% and the pull-up's sigma was 4%.
+     - high
+     - The pull-up is chosen on the estimate over mismatch and the INL. The PMOS diode and copies are five equal 16u x 8u devices, the reference and feed 16-rung ladders of 2u x 10u (320 um2 each, drawn ABBA about one centroid), and the copies are steered by a PMOS pair whose common node rests at one Vsg in both states, so their drain capacitance no longer sets the pattern dependence. Gain figure 3.69% (mean +0.21%, sigma 1.16%), pattern dependence 0.16 to 0.27%, INL 0.013 to 0.017% of span.
+     - Row ``gain_mismatch`` (30 samples at typical) and ``unit_pattern``, ``bias_recovery`` and the unit rows at every corner; ``make mismatch`` (the loop at typical on the extracted core at -5, 0, +5 and +10 nA over the eight samples), recorded in the README with every die's estimate error and whether its run finished; ``make worst-die``.
+   * - D20
+     - The sixteen-unit diode was kept out because 7 of 10 loop runs on its extracted core stopped, against 0 of 14 for the single diode, and no mechanism was found. Every change of the circuit moves every trajectory.
+     - high
+     - Circuits are decided on their circuit figures. The stops are traced to the first runaway node with a debug copy of the kit's model outside signoff, and the stop rate (runs finished over runs started) is recorded with each design over the mismatch set.
+     - The stop rates of ``make mismatch`` before and after the pull-up's change, recorded in the README; the traces in Design failures.
+   * - D21
+     - Splitting the agreement with transistors off the model bench could lose the met typical and fast figures of ``model_agreement`` without a failing row, since its pending key covers every corner.
+     - medium
+     - The lock takes the row from ``agreement.agree_pct``. The ``agreement`` bench runs the block testbenches, the model and the transistor loop at +5 nA; the ``model`` bench runs the model alone, so it finishes at slow and gives the slow INL. The pending reason names the slow corner alone.
+     - ``agree_pct`` at typical and fast in CI's report.
+   * - D22
+     - A listed macro would hide its leaves' layouts, so the block testbenches of drawn blocks could run schematics lighter than the drawing while reported as drawn.
+     - high
+     - Belongs to the drawing of decision_ff, the level shifters and the macro, which is not done yet. Today only the core is drawn, its blocks are not listed with layouts, and every testbench's cells.spice shows the extracted core or the schematic blocks with their estimated wire loads.
+     - Open with the drawing of the decision path.
+   * - D23
+     - CI took 15,277 core-seconds on eight cores, over the 12,000 that two cores allow, and drawing more adds to it.
+     - high
+     - The INL fault and the model bench run no transistor loop, the sources' fingers are wide so that the extracted core has 128 transistors, and each dummy is one device. CI prints its core-seconds and every loop run its cost per period, so the budget is scaled by the machine's period cost.
+     - CI's time and core-seconds, and the loop's cost per period, in the README.
+   * - D24
+     - A drawn decision_ff can add enough load on outp and outn to take the input stage's slow pole below 5 kHz (6.47 kHz today, about 7 fF a side of margin).
+     - medium
+     - Belongs to the drawing of the decision path, which is not done yet: a row on the macro's extraction, and a budget of 7 fF a side with a shield between outp and outn.
+     - Open with the drawing of the decision path; today the ``input_pole`` and ``input_step`` rows with the core's extracted output wiring plus 3 fF.
