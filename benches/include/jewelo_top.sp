@@ -60,21 +60,28 @@ vclk9 clk_s clk_8 pulse(0 {vdd/10} {t_rise+90n} 10n 10n {period/2-10n} {period})
 rclk clk_s clk 10k
 
 * breakpoints through the decision
-* Zero-volt pulses in series put a breakpoint every 50 ns from the end of each CLK rise
-* to 1.1 us after it, while the sense amplifier and the level shifters settle. They
-* carry no signal and cost next to nothing, since the steps there are short anyway.
-* They did not stop the slow-corner runs from ending in a decision.
-vdecide0 decide_1 0 pulse(0 0 {t_rise+100n} 50n 50n 0 {period})
-vdecide1 decide_2 decide_1 pulse(0 0 {t_rise+200n} 50n 50n 0 {period})
-vdecide2 decide_3 decide_2 pulse(0 0 {t_rise+300n} 50n 50n 0 {period})
-vdecide3 decide_4 decide_3 pulse(0 0 {t_rise+400n} 50n 50n 0 {period})
-vdecide4 decide_5 decide_4 pulse(0 0 {t_rise+500n} 50n 50n 0 {period})
-vdecide5 decide_6 decide_5 pulse(0 0 {t_rise+600n} 50n 50n 0 {period})
-vdecide6 decide_7 decide_6 pulse(0 0 {t_rise+700n} 50n 50n 0 {period})
-vdecide7 decide_8 decide_7 pulse(0 0 {t_rise+800n} 50n 50n 0 {period})
-vdecide8 decide_9 decide_8 pulse(0 0 {t_rise+900n} 50n 50n 0 {period})
-vdecide9 decide_end decide_9 pulse(0 0 {t_rise+1000n} 50n 50n 0 {period})
-rdecide decide_end 0 1k
+* Zero-volt pulses in series put a breakpoint every 5 ns for 100 ns after the end of each
+* CLK ramp, then every 25 ns to 1.2 us after it, while the sense amplifier, the retiming
+* latch and the level shifters switch. A step across one of those transitions can send
+* the kit's MOS model, which has no Newton limiting, to NaN and end the run. Each pulse
+* needs a nonzero width: with a width of 0 ngspice set its breakpoints in the first
+* period only.
+vdecide0 decide_1 0 pulse(0 0 {t_rise+100n} 5n 5n 5n {period})
+vdecide1 decide_2 decide_1 pulse(0 0 {t_rise+120n} 5n 5n 5n {period})
+vdecide2 decide_3 decide_2 pulse(0 0 {t_rise+140n} 5n 5n 5n {period})
+vdecide3 decide_4 decide_3 pulse(0 0 {t_rise+160n} 5n 5n 5n {period})
+vdecide4 decide_5 decide_4 pulse(0 0 {t_rise+180n} 5n 5n 5n {period})
+vdecide5 decide_6 decide_5 pulse(0 0 {t_rise+200n} 25n 25n 25n {period})
+vdecide6 decide_7 decide_6 pulse(0 0 {t_rise+300n} 25n 25n 25n {period})
+vdecide7 decide_8 decide_7 pulse(0 0 {t_rise+400n} 25n 25n 25n {period})
+vdecide8 decide_9 decide_8 pulse(0 0 {t_rise+500n} 25n 25n 25n {period})
+vdecide9 decide_10 decide_9 pulse(0 0 {t_rise+600n} 25n 25n 25n {period})
+vdecide10 decide_11 decide_10 pulse(0 0 {t_rise+700n} 25n 25n 25n {period})
+vdecide11 decide_12 decide_11 pulse(0 0 {t_rise+800n} 25n 25n 25n {period})
+vdecide12 decide_13 decide_12 pulse(0 0 {t_rise+900n} 25n 25n 25n {period})
+vdecide13 decide_14 decide_13 pulse(0 0 {t_rise+1000n} 25n 25n 25n {period})
+vdecide14 decide_15 decide_14 pulse(0 0 {t_rise+1100n} 25n 25n 25n {period})
+rdecide decide_15 0 1k
 
 * Randles cell: WE held at 0.4 V, double layer at equilibrium (RE 0.2 V). The faradaic
 * source turns on when the loop connects the cell, since the reaction needs the potential.
