@@ -177,3 +177,8 @@ The first drawing of the new sources used 1 um fingers in the NMOS rungs and 2 u
 
 ## Metal1 links under the ladder bank
 The first drawing of the ladder bank put its lowest Metal1 link 0.21 um from the wide Metal1 of the lower tap, and DRC flagged M1.e (0.22 um beside a line wider than 0.3 um over more than 1 um). The bank's floor moved up from 2.5 to 2.55 um.
+
+## The decision breakpoints acted in the first period only
+The loop and start-up testbenches put zero-volt pulses in series to force a breakpoint every 50 ns through each decision. Each pulse had a width of 0, and ngspice then sets its breakpoints in the first period only: a deck with one such pulse and a resistor took time points at 20.414 and 20.464 us and none near the same phase of the next periods (scratch deck, 2026-12-24). So every run after the first period had no grid at all, and attempt 4 of "Slow-corner runs stop during a decision" above tested nothing. The pulses now have widths of 5 ns (for the first 100 ns after the CLK ramp) and 25 ns (to 1.2 us), and their breakpoints repeat every period.
+
+With that grid, every slow run of the loop set on the extracted core finished but one (run "slow 2026-12-24": -15, -5, 0, +5 and +15 nA, the start-up run and the agreement bench's +5 nA run), and the slow rows are met there: WE - RE 199.94 to 200.12 mV, estimate -0.40 to +0.26% of span, band 0.79 to 0.84 mV, lock after 2 cycles, agreement with the model 0.40% of span. The slow +10 nA run stops at 10.32 us, 0.32 us after its supply ramp ends and before the clock starts, so that one point stays open. The four typical mismatch runs that had stopped at 20.40 us of a period, just after the CLK ramp (sample 2 at -5, 0 and +10 nA, sample 5 at 0 nA), finished when rerun with the grid (scratch reruns of their decks, 2026-12-24). The grid costs time: at typical a period took about 1.3 to 1.7 core-seconds with it against 0.8 to 1.1 without, on a machine running ten or more ngspice runs at once.
