@@ -182,3 +182,18 @@ The first drawing of the ladder bank put its lowest Metal1 link 0.21 um from the
 The loop and start-up testbenches put zero-volt pulses in series to force a breakpoint every 50 ns through each decision. Each pulse had a width of 0, and ngspice then sets its breakpoints in the first period only: a deck with one such pulse and a resistor took time points at 20.414 and 20.464 us and none near the same phase of the next periods (scratch deck, 2026-12-24). So every run after the first period had no grid at all, and attempt 4 of "Slow-corner runs stop during a decision" above tested nothing. The pulses now have widths of 5 ns (for the first 100 ns after the CLK ramp) and 25 ns (to 1.2 us), and their breakpoints repeat every period.
 
 With that grid, every slow run of the loop set on the extracted core finished but one (run "slow 2026-12-24": -15, -5, 0, +5 and +15 nA, the start-up run and the agreement bench's +5 nA run), and the slow rows are met there: WE - RE 199.94 to 200.12 mV, estimate -0.40 to +0.26% of span, band 0.79 to 0.84 mV, lock after 2 cycles, agreement with the model 0.40% of span. The slow +10 nA run stops at 10.32 us, 0.32 us after its supply ramp ends and before the clock starts, so that one point stays open. The four typical mismatch runs that had stopped at 20.40 us of a period, just after the CLK ramp (sample 2 at -5, 0 and +10 nA, sample 5 at 0 nA), finished when rerun with the grid (scratch reruns of their decks, 2026-12-24). The grid costs time: at typical a period took about 1.3 to 1.7 core-seconds with it against 0.8 to 1.1 without, on a machine running ten or more ngspice runs at once.
+
+## Decisions regenerating inside one time step
+The stops of the whole-circuit runs were traced with a copy of the kit's PSP model that prints the terminal voltages of every evaluation past 3 V (compiled outside the project with `--target_cpu generic`, as the kit's is, since a build for the native CPU followed another trajectory; on a 300 us slow deck it wrote the same waveforms as the kit's model, and full runs stopped at the same times). In every stop the first node to run away was in decision_ff, while the sense amplifier or the SR latch it drives was still regenerating:
+
+| Stop (extracted core) | Failing step | First node past 3 V |
+|---|---|---|
+| slow, 0 nA, 14.70 ms | 206 ns, 0.40 us after the CLK rise | q of the SR latch, -14 V |
+| slow, -5 nA, 8.58 ms | 108 ns, 0.29 us after the rise | o1 of the sense amplifier, -51 V |
+| typical, +10 nA, mismatch sample 5, 12.90 ms | 12.3 ns, 0.12 us after the rise | setb, 5,970 V |
+| typical, +10 nA, mismatch sample 2, 21.22 ms | 8.9 ns | w2 of the retiming write stack, -124 V |
+| typical, +10 nA, sixteen-unit diode, 3.62 ms | 4.2 ns | r1 of the SR reset stack, -757 V |
+
+After each breakpoint ngspice doubles its step, and the smooth common-mode motion before a decision predicts nothing of the regeneration, so the step into it was two to four times the latch's time constant (12 ns against about 4 ns at typical, 206 ns against about 55 ns at slow). An implicit step longer than the time constant of an unstable mode reverses it: the first iterate swung o1 and o2 past each other and past the rails, the iterates crossed the latch's balance point, where the Jacobian is singular, and the kit's model, which has no Newton limiting, overflowed to NaN, from which every retry starts. No node of the sources ever ran away first. The sixteen-unit diode's stops were the same decision_ff runaway, and with it the calibration cycle at +10 nA repeated every four periods in 91% of periods (17% with the single diode), so a marginal decision recurred; with the breakpoint grid below its three runs finished.
+
+Three changes of the circuit were recorded, each judged by full-length runs (slow -5, 0, +5 and +10 nA and typical +10 nA over mismatch samples): the SR latch's NAND stacks reordered with the setb and rstb devices at the rail (7 of 12 finished, against 5 of 12 for the committed circuit, and every slow run still stopped), PMOS devices holding the retiming latch's write-stack nodes while it is closed (the block rows held, but decision_ff power rose 25%, so no loop set was run), and each level shifter's pull-down stack merged into one device (static current up 60 to 70%; no level-shifter node was ever first in a stop). None is in the design. What ends the runs is the step size through a regeneration, which the next section's grid bounds. A grid that ends too early can still hold a slow latch at its balance point for microseconds with long steps (a coarser grid of 10 and 50 ns let one slow decision sit at balance for 19.7 us before the step into the CLK fall failed), so the grid covers the whole decision.
