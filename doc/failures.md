@@ -194,6 +194,6 @@ The stops of the whole-circuit runs were traced with a copy of the kit's PSP mod
 | typical, +10 nA, mismatch sample 2, 21.22 ms | 8.9 ns | w2 of the retiming write stack, -124 V |
 | typical, +10 nA, sixteen-unit diode, 3.62 ms | 4.2 ns | r1 of the SR reset stack, -757 V |
 
-After each breakpoint ngspice doubles its step, and the smooth common-mode motion before a decision predicts nothing of the regeneration, so the step into it was two to four times the latch's time constant (12 ns against about 4 ns at typical, 206 ns against about 55 ns at slow). An implicit step longer than the time constant of an unstable mode reverses it: the first iterate swung o1 and o2 past each other and past the rails, the iterates crossed the latch's balance point, where the Jacobian is singular, and the kit's model, which has no Newton limiting, overflowed to NaN, from which every retry starts. No node of the sources ever ran away first. The sixteen-unit diode's stops were the same decision_ff runaway, and with it the calibration cycle at +10 nA repeated every four periods in 91% of periods (17% with the single diode), so a marginal decision recurred; with the breakpoint grid below its three runs finished.
+After each breakpoint ngspice doubles its step, and the smooth common-mode motion before a decision predicts nothing of the regeneration, so the step into it was two to four times the latch's time constant (12 ns against about 4 ns at typical, 206 ns against about 55 ns at slow). An implicit step longer than the time constant of an unstable mode reverses it: the first iterate swung o1 and o2 past each other and past the rails, the iterates crossed the latch's balance point, where the Jacobian is singular, and the kit's model, which has no Newton limiting, overflowed to NaN, from which every retry starts. No node of the sources ever ran away first. The sixteen-unit diode's stops were the same decision_ff runaway, and with it the calibration cycle at +10 nA repeated every four periods in 91% of periods (17% with the single diode), so a marginal decision recurred; with that grid its three runs finished.
 
-Three changes of the circuit were recorded, each judged by full-length runs (slow -5, 0, +5 and +10 nA and typical +10 nA over mismatch samples): the SR latch's NAND stacks reordered with the setb and rstb devices at the rail (7 of 12 finished, against 5 of 12 for the committed circuit, and every slow run still stopped), PMOS devices holding the retiming latch's write-stack nodes while it is closed (the block rows held, but decision_ff power rose 25%, so no loop set was run), and each level shifter's pull-down stack merged into one device (static current up 60 to 70%; no level-shifter node was ever first in a stop). None is in the design. What ends the runs is the step size through a regeneration, which the next section's grid bounds. A grid that ends too early can still hold a slow latch at its balance point for microseconds with long steps (a coarser grid of 10 and 50 ns let one slow decision sit at balance for 19.7 us before the step into the CLK fall failed), so the grid covers the whole decision.
+Three changes of the circuit were recorded, each judged by full-length runs (slow -5, 0, +5 and +10 nA and typical +10 nA over mismatch samples): the SR latch's NAND stacks reordered with the setb and rstb devices at the rail (7 of 12 finished, against 5 of 12 for the committed circuit, and every slow run still stopped), PMOS devices holding the retiming latch's write-stack nodes while it is closed (the block rows held, but decision_ff power rose 25%, so no loop set was run), and each level shifter's pull-down stack merged into one device (static current up 60 to 70%; no level-shifter node was ever first in a stop). None is in the design. What ends the runs is the step size through a regeneration, which the breakpoint grid of the previous section bounds. A grid that ends too early can still hold a slow latch at its balance point for microseconds with long steps (a coarser grid of 10 and 50 ns let one slow decision sit at balance for 19.7 us before the step into the CLK fall failed), so the grid covers the whole decision.
