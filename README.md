@@ -66,7 +66,7 @@ The agreement bench (`agreement`, `model/bench.py --agreement`) holds the model 
 | `agree_pct` | distance between the model's estimate error at +5 nA (`model_err_pct`, as above) and the transistor run's (`transistor_err_pct`), in % of span |
 | `transistor_p0`, `transistor_n0` | the calibration counts of the transistor run |
 
-At slow its transistor loop stops in a decision like every slow loop run, so the bench exits non-zero and prints nothing there.
+A transistor loop that stops makes the bench exit non-zero and print nothing.
 
 | Parameter | Taken from |
 |---|---|
@@ -83,24 +83,27 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 `make model` runs the model's own tests under pytest (tests/model): a noiseless ideal loop returns its load to within one count at five loads, a pull-up twice as strong halves the estimate while a pull-down twice as strong cancels in Kf, the sign of the load, the timing of the retimed pulse, the offset and the lag, and the parameter file (a missing, garbled, incomplete or non-finite one fails), the measurement helpers (INL, rms, worst of a table in both orders), the noise shaping, and the benches' printing (the stand-in worst figures in both orders, the agreement, a figure that is not a number, the two modes, and an agreement bench whose loop stops, which must print nothing).
 
-`make sweep` records two curves of the model and gates nothing. It runs the model's block testbenches at typical and VDDA of 0.45, 0.5 and 0.6 V (the `model_blocks` bench of benches/recorded.toml, which runs the model bench's command), then model/sweep.py writes doc/plots/sweep.csv and three PNGs. In run "sweep 2026-12-23" Nf over 100 ms windows rose by 125.8 to 126.2 counts per nA at all three supplies, and the input-referred noise at zero load fell from 64.6 pA rms at 10 ms to 7.0 pA at 100 ms and 0.21 pA at 3 s, a dynamic range over 30 nA (−15 to +15 nA) of 53 dB at 10 ms, 72.7 dB at 100 ms and 103 dB at 3 s.
+`make sweep` records two curves of the model and gates nothing. It runs the model's block testbenches at typical and VDDA of 0.45, 0.5 and 0.6 V (the `model_blocks` bench of benches/recorded.toml, which runs the model bench's command), then model/sweep.py writes doc/plots/sweep.csv and three PNGs. In run "sweep 2026-12-24" Nf over 100 ms windows rose by 124.6 to 125.3 counts per nA at the three supplies, and the input-referred noise at zero load fell from 70.8 pA rms at 10 ms to 7.0 pA at 100 ms and 0.21 pA at 3 s, a dynamic range over 30 nA (−15 to +15 nA) of 52.5 dB at 10 ms, 72.6 dB at 100 ms and 102.9 dB at 3 s.
 
-"Sub-9×29 µm², 1.2 nW, Fully Digital Potentiostat Design for Dopamine Sensing" (Section IV, Results and Discussion) shows the same two curves measured on its chip, and they differ from ours in two ways. Its sensitivity falls as the supply rises (110 pulses per nA at 0.4 V), because its unit currents and its ring oscillator follow the supply. Ours stays flat within 0.3%, because the units are mirrored from the 5 nA bench reference and the clock comes from the bench. Its dynamic range rises with the window as ours does, from 60 dB at 100 ms (33 pA rms, a spread of 3.63 counts, over a 36 nA range) to beyond 85 dB at 3 s. Our model's spread at 100 ms is under one count, close to the quantization floor of the counts, because its only noise is the .noise estimate of the input stage and decision_ff. The electrode, the set-point reference, the supply and the measurement set-up add noise on a chip that the model does not have.
+"Sub-9×29 µm², 1.2 nW, Fully Digital Potentiostat Design for Dopamine Sensing" (Section IV, Results and Discussion) shows the same two curves measured on its chip, and they differ from ours in two ways. Its sensitivity falls as the supply rises (110 pulses per nA at 0.4 V), because its unit currents and its ring oscillator follow the supply. Ours stays flat within 0.6%, because the units are mirrored from the 5 nA bench reference and the clock comes from the bench. Its dynamic range rises with the window as ours does, from 60 dB at 100 ms (33 pA rms, a spread of 3.63 counts, over a 36 nA range) to beyond 85 dB at 3 s. Our model's spread at 100 ms is under one count, close to the quantization floor of the counts, because its only noise is the .noise estimate of the input stage and decision_ff. The electrode, the set-point reference, the supply and the measurement set-up add noise on a chip that the model does not have.
 
 ## Gain and the slow stand-in
 
-The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap sets the gain. The gain testbench (benches/gain.sp, its pulse pattern written by benches/gain_pattern.py) delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges, Kf on each node and the recovery of a pulse after eight of the other sign. In run "gain typ 2026-12-23" (30 mismatch samples at typical) the pull-up charge on cal_cap was 1.68% above 0.8 pC on average with a sigma of 4.03%. With the PMOS diode as sixteen units it was +0.29% and 2.26% on the schematic (figure 7.06%, run "gain diode16 2026-12-23"), still over the row's 4.5%. That diode was drawn, DRC and LVS clean, but the loop runs on its extracted core stopped with "timestep too small" in 7 of the 10 that ended, while the single-unit circuit finished all 14 of its typical runs on the same machine, so the design keeps the single unit and doc/attempts/diode16.patch keeps the sixteen-unit circuit with its drawing. Design failures has the three attempts, the stopped runs and what limits them. Nominal, the gain error is −0.26% at typical, −1.16% at slow and +1.22% at fast.
+The estimate is counted in pull-up units, so the pull-up charge that the calibration sees on cal_cap sets the gain. That charge is IBIAS times the feed over the reference times the PMOS copies over their diode, and all four devices are drawn large. The PMOS diode and its four copies are five equal 16u x 8u devices (128 um2 each), and the reference and feed are ladders of sixteen 2u x 10u rungs (320 um2 each), drawn as halves placed ABBA about one centroid with the sink outside them. The copies are steered by two PMOS whose gates sit at 0 when on, so node source rests at one Vsg whichever way the current goes, and the copies' large drains share almost no charge with out at the start of a run. The sink's error cancels in Kf, so it stays one ladder of eight rungs.
+
+The gain testbench (benches/gain.sp, its pulse pattern written by benches/gain_pattern.py) delivers pulses onto 20 pF through the calibration switch and onto the cell through the CE switch and prints both unit charges, Kf on each node and the recovery of a pulse after eight of the other sign. In run "gain 2026-12-24" (30 mismatch samples at typical, schematic) the pull-up charge on cal_cap was 0.21% above 0.8 pC on average with a sigma of 1.16%, a figure of 3.69% against the row's 4.5%. The circuit before it gave +1.68% and 4.03% (13.76%), and the sixteen-unit diode of doc/attempts/diode16.patch, which applies to that older circuit, 7.06%. Design failures has the attempts and what each cost.
 
 `make worst-die` (benches/worst_die.py) shows what the gain error does to the loop. It runs the gain testbench's 30 samples at typical, takes the sample whose pull-up charge on cal_cap lies furthest from nominal, reads the drawn w, l, delvto and factuo of that sample's source devices, checks that the nominal gain testbench with only those devices altered gives the sample's charge back, and runs the schematic loop at typical and +10 nA as drawn and with those sources (every other device nominal). Its reading is tested in tests/test_worst_die.py.
 
 | Circuit | Sample furthest out | Its pull-up on cal_cap | Estimate at +10 nA, as drawn | Estimate at +10 nA, that die's sources |
 |---|---|---|---|---|
-| single-unit diode (the design), run "worst die 2026-12-23" | 16 | +11.36% (0.8885 against 0.7979 pC) | −0.27% of span | −7.10% of span |
+| the new sources with narrower fingers and copies 0.25% wider (commit 5a0b991), run "worst die 2026-12-24" | 2 | +2.36% (0.8185 against 0.7996 pC) | −0.78% of span | −2.84% of span |
+| single 2u x 1u diode (the circuit before), run "worst die 2026-12-23" | 16 | +11.36% (0.8885 against 0.7979 pC) | −0.27% of span | −7.10% of span |
 | sixteen-unit diode (doc/attempts/diode16.patch), run "worst die diode16 2026-12-23" | 16 | +8.07% (0.8581 against 0.7940 pC) | +0.25% of span | −4.03% of span |
 
-On its own worst sample the design misses the estimate row's ±5% at +10 nA, as the gain row's 13.76% says it would; the sixteen-unit diode's worst sample stays inside it.
+These runs predate the repeating breakpoint grid of the loop testbenches (Design failures), and `make worst-die` was not run on the design's final finger widths.
 
-The slow whole-circuit runs stop in a decision, so the `standin` bench runs the block testbenches and the model alone and prints the slow loop's figures as model rows (`re_hold_standin` and the rest). The model takes its calibration charges from the gain testbench, so the pull-up's error on cal_cap reaches its estimate. `make standin-check` holds it to what the stopped slow transistor runs of run "CI 2026-12-23" reached before they stopped, over the same periods. That check was run on the block parameters of the same circuit:
+The model bench prints the slow loop's figures from the model alone as rows of their own (`re_hold_standin` and the rest). They stood in for the slow whole-circuit rows while every slow transistor run stopped in a decision, and they stay beside the transistor rows, whose slow +10 nA run still stops (Results). The model takes its calibration charges from the gain testbench, so the pull-up's error on cal_cap reaches its estimate. `make standin-check` holds the model to what the stopped slow transistor runs of run "CI 2026-12-23" reached before they stopped, over the same periods. That check was run on the block parameters of the circuit before the new sources:
 
 | Load | Periods of the window reached | p0, transistor / model | n0, transistor / model | WE − mean RE, mV | RE band, mV |
 |---|---|---|---|---|---|
@@ -125,25 +128,47 @@ benches/mismatch_table.py then reads each run's log with the functions of benche
 
 For example, `make mismatch MISMATCH_LOADS=10n` runs the eight dies at +10 nA alone.
 
+In run "mismatch 2026-12-24" (the design with the new sources, commit aac1610, before the breakpoint grid of the loop testbenches repeated) every finished die met both rows, and 28 of the 32 runs finished:
+
+| Load | Runs finished | Estimate error of the finished dies, % of span | WE − mean RE, mV |
+|---|---|---|---|
+| −5 nA | 7 of 8 (sample 2 stopped at 14.30 ms) | −0.13 to +1.30 | 198.62 to 200.55 |
+| 0 | 6 of 8 (samples 2 and 5 stopped at 21.10 and 22.14 ms) | −0.01 to +0.51 | 198.80 to 200.47 |
+| +5 nA | 8 of 8 | −0.91 to +0.12 | 198.47 to 200.39 |
+| +10 nA | 7 of 8 (sample 2 stopped at 18.18 ms) | −2.05 to +0.25 | 198.40 to 200.37 |
+
+KF ranged from 0.9846 to 1.0077. The four stops came 0.09 us after a CLK rise began, and each of those four decks, rerun with the repeating grid, finished (scratch reruns, 2026-12-24); the other 28 dies were not rerun with the grid. The same set was not run again on the final commit.
+
+The circuit before the new sources, run the same way at +10 nA alone (run "mismatch before 2026-12-24", commit e4c016e), finished 5 of its 8 runs, and three of those five missed the estimate row:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| run | stopped at 20.14 ms | stopped at 21.22 ms | finished | finished | stopped at 12.90 ms | finished | finished | finished |
+| estimate error, % of span | | | −7.11 | +0.51 | | −5.96 | +0.78 | −5.15 |
+| WE − mean RE, mV | | | 201.13 | 201.35 | | 197.95 | 199.69 | 201.61 |
+| KF | 0.9328 | 1.0236 | 0.9044 | 1.0078 | 0.9844 | 0.9037 | 1.0078 | 0.9185 |
+
+So at +10 nA the stop rate went from 3 of 8 to 1 of 8 with the new sources, and that one run finished with the grid, while the worst finished estimate error went from −7.11% to −2.05% of span.
+
 ## Logic verification and flow
 
 The cocotb testbench (tests/cocotb, the `logic` bench, on Icarus) drives jewelo_logic with the decisions of the loop model and checks all nine outputs every period against the model's register copy of the logic, and every window's counts, NF and IEST at VALID, and that IEST lies within two counts of the load the model was given. Its cases are windows of 256, 2500 and 75,000 cycles, a cell that drifted by 29.5 mV (+10 nA) or 14.7 mV (−5 nA) while the logic calibrated, reset in the middle of a window and right after one, a comparator stuck down (FAULT, KF 0xFFFF), a cell load the loop cannot follow (FAULT after 4096 periods), calibrations with only one sign after the start marker, WIN_CYCLES of 0, 1, 100 and 127, and nine calibration start phases with the pull-up 1% strong. The reset test (tests/reset, the `reset` bench) reads all 106 output bits eight times, under reset with the clock stopped and running and after a second reset in the middle of activity, with the inputs at x and at known values. flow/run.sh takes the logic through the stock OpenROAD flow of the ihp-sg13g2 platform with the clock at its real 40 us, dn_h and dp_h timed from the falling clk_h edge with the 5 us level-shifter budget plus the clk_h shifter's 0.13 us, and the host pins and outputs at a fifth of the period. It then times the routed design with its extracted parasitics at the slow and fast Liberty corners one at a time with a 5% derate and prints the worse of setup and hold at each. Both corners use the flow's one nominal extraction, since the kit's extraction rules have no corners, and the 5% net derate may not cover the whole RC spread. The flow's own `make lvs` fails as installed, and no check here depends on it.
 
-Planted faults, each a patch on a copy: a sink stack with a shorted device (caught by unit_down), the idle path of the pull-down copies returned to VSS instead of VDDA, which raises the pattern dependence to 11% (caught by the model bench's INL, row inl: 0.74% and 1.45% of span at typical and fast against 0.5% in the fault run of "CI 2026-12-23", and 0.66% at slow in run "INL fault 2026-12-23"), the window end compared with > instead of >= (caught by the logic testbench), and, in signoff/core.toml, outp and outn swapped in the drawing (caught by LVS).
+Planted faults, each a patch on a copy: the sink ladder with one of its eight rungs missing, which puts the pull-down 15% high (caught by unit_down), the idle path of the sink returned to VSS instead of VDDA, which raises the pattern dependence (caught by the model bench's INL, row inl: 0.45% of span at typical and 0.62% at fast against 0.5% in scratch run "INL fault 2026-12-24" on the new sources), the window end compared with > instead of >= (caught by the logic testbench), and, in signoff/core.toml, outp and outn swapped in the drawing (caught by LVS).
 
 ## Crossings of the ranges
 
-Each block's shortest testbench was run once outside CI at the crossings that the ranges allow, from a scratch configuration with its own corners, and no block stopped working. The level_shifter, sources and cal_switches lines come from run "crossings 2026-12-22". The input_stage and decision_ff lines come from run "crossings 2026-12-22b", made after the drawn core's output wiring was added to the input stage's load and the sense amplifier got its PMOS input pair (`signoff sim` of each bench at each crossing, schematic, no mismatch samples).
+Each block's shortest testbench was run once outside CI at the crossings that the ranges allow, from a scratch configuration with its own corners, and no block stopped working. The level_shifter and cal_switches lines come from run "crossings 2026-12-22". The sources line is of the new sources: its two low-supply crossings from run "crossings 2026-12-24", and its passive crossings from the sources testbench at slow and fast (run "sources 2026-12-24"), since the sources contain no resistor or capacitor of the kit. The input_stage and decision_ff lines come from run "crossings 2026-12-22b", made after the drawn core's output wiring was added to the input stage's load and the sense amplifier got its PMOS input pair (`signoff sim` of each bench at each crossing, schematic, no mismatch samples).
 
 | Block | fast, 60 °C, 0.45 V | typ, 0.45 V, VDDH 1.32 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
 | input_stage: gain, pole, step | 20.8 dB, 162 kHz, 0.83 us | 24.0 dB, 47.9 kHz, 2.48 us | 26.6 dB, 6.47 kHz, 17.5 us | 22.4 dB, 161 kHz, 0.83 us |
 | decision_ff: decision time, edge shift | 0.016 us, 0 | 0.081 us, 0 | 0.556 us, 0 | 0.0087 us, 0 |
 | level_shifter: rise, fall, duty error | 0.024, 0.060 us, 0.09% | 0.040, 0.080 us, 0.10% | 0.052, 0.132 us, 0.20% | 0.008, 0.046 us, 0.10% |
-| sources: pull-down, pull-up, pattern | 19.84, 20.04 nA, 0.21% | 19.85, 19.82 nA, 0.37% | 19.90, 19.70 nA, 0.38% | 19.83, 20.22 nA, 0.39% |
+| sources: pull-down, pull-up, pattern | 19.75, 19.89 nA, 0.30% | 19.98, 19.96 nA, 0.18% | 20.09, 19.92 nA, 0.16% | 19.75, 20.01 nA, 0.27% |
 | cal_switches: drop, leakage | 0.069 mV, 1.96 pA | 0.068 mV, 0.22 pA | 0.153 mV, 0.03 pA | 0.069 mV, 1.99 pA |
 
-The input stage has 0.8 dB of gain margin at fast, 60 °C and 0.45 V, about two sigma of its mismatch spread. At ss and 0.45 V the pull-up gives only 15.7 nA with out at 0.25 V, which no row checks but which limits how high CE may sit.
+The input stage has 0.8 dB of gain margin at fast, 60 °C and 0.45 V, about two sigma of its mismatch spread. With the PMOS steering the pull-up holds 19.93 nA at ss and 0.45 V with out at 0.25 V, where the NMOS switch before it gave 15.7 nA.
 
 ## Start-up with the supply ramped after reset release
 
@@ -178,11 +203,11 @@ One testbench can be run alone while designing, for example `signoff sim signoff
 
 ## Drawn core
 
-The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell by `layout/draw_core.py`, a short klayout.db script that places the kit's SG13_dev PCells and joins them with straight wires and vias. The blocks sit in a column on the left, the shared nets run up a spine of Metal4 columns on their right, and the four MIM units of cal_cap lie over the transistors with their VSS bottom plate between them and ccal. The input stage is about 34 um square next to the pins: each PMOS pair is a 2×2 common-centroid block of 7-finger columns between two dummy columns, and its NMOS stacks are one column interleaved ABBAAB. In the sources the NMOS ladders form one bank of eight columns of sixteen fingers, closed by a dummy at each end. The reference and the feed are each split into two halves placed ABBA about the centre of the bank, with the sink's halves outside them, and every lower half is drawn upside down, so the two halves of a ladder meet in short links below the bank. The PMOS diode stands between its four copies in a second bank, again between dummies, with the pull-up steering pair right beside the copies to keep node source short. Each dummy column is one device as tall as the column of fingers or stack units beside it, so it gives them the same Activ edge and gate at the same spacing while ngspice evaluates one transistor instead of up to sixteen.
+The core (input_stage, sources, cal_switches and cal_cap) is drawn as one cell by `layout/draw_core.py`, a short klayout.db script that places the kit's SG13_dev PCells and joins them with straight wires and vias. The blocks sit in a column on the left, the shared nets run up a spine of Metal4 columns on their right, and the four MIM units of cal_cap lie over the transistors with their VSS bottom plate between them and ccal. The input stage is about 34 um square next to the pins: each PMOS pair is a 2×2 common-centroid block of 7-finger columns between two dummy columns, and its NMOS stacks are one column interleaved ABBAAB. In the sources the NMOS ladders form one bank of eight columns of sixteen rungs, closed by a dummy at each end. The reference and the feed are each split into two halves placed ABBA about the centre of the bank, with the sink's halves outside them, and every lower half is drawn upside down, so the two halves of a ladder meet in short links below the bank. The PMOS diode stands between its four copies in a second bank, again between dummies, with the pull-up steering pair right beside the copies to keep node source short. Each dummy column is one device as tall as the column of fingers or stack units beside it, so it gives them the same Activ edge and gate at the same spacing while ngspice evaluates one transistor instead of up to sixteen. For the same reason the rungs are wide fingers (one 2 um finger a rung in the reference and feed, two in the sink, two 8 um fingers in each PMOS device), since Magic extracts every finger as a transistor of its own: the extracted core has 128 transistors, 12 of them dummies.
 
 ![Core layout](layout/core_layout.png)
 
-`make layout` draws it and runs `signoff run signoff/core.toml`, which checks DRC and LVS on the core cell, extracts it, and runs one row of our own on the extracted netlist. In run "CI 2026-12-22e" the pull-down and pull-up unit currents into CE through the measure switch stay within 0.36% (typ), 1.01% (slow) and 0.59% (fast) of 20 nA against 2%. The fault test in that configuration swaps outp and outn between the input stage and the core's pins in the script, and LVS catches it. The core measures 129.5 × 124.2 um (16,077 um²) and carries 855 fF of extracted wiring in all, 8.6 fF of it on outp and 8.0 fF on outn (the sum of the extracted capacitors on each net). The loop and start-up testbenches run the extracted core, so their figures below come from the layout; the block testbenches run the schematic blocks, the input stage with the extracted output wiring as its load.
+`make layout` draws it and runs `signoff run signoff/core.toml`, which checks DRC and LVS on the core cell, extracts it, and runs one row of our own on the extracted netlist. In run "layout 2026-12-24b" the pull-down and pull-up unit currents into CE through the measure switch stay within 0.40% (typ), 0.50% (slow) and 0.58% (fast) of 20 nA against 2%. The fault test in that configuration swaps outp and outn between the input stage and the core's pins in the script, and LVS catches it. The core measures 129.5 × 124.2 um (16,077 um²) and carries 931 fF of extracted wiring in all, 8.6 fF of it on outp and 8.0 fF on outn (the sum of the extracted capacitors on each net). The bias nets couple nothing to dn, dp or their inverses, and node source carries 15.2 fF. The wider sources moved the spine 12.8 um to the right, which lengthened the switches' tracks and put 64 fF on out. The loop and start-up testbenches run the extracted core, so their figures below come from the layout; the block testbenches run the schematic blocks, the input stage with the extracted output wiring as its load.
 
 ## Layout of the repository
 
