@@ -60,8 +60,8 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - D10
      - Whole-circuit runs stop with "timestep too small" at clock edges. In the landed CI 9 of 12 corner-load runs and 4 of 8 mismatch samples stopped. The kit's MOS model has no Newton voltage limiting, so an iterate that runs away to tens of volts returns NaN, and every retry of the step starts from that NaN.
      - high
-     - The clock ramps are ten 10 ns steps of ten pulse sources in series, so every step of the ramp is a breakpoint and no time step spans an edge. A PWL with a vertex every 10 ns and repeated with r= was tried first, and after a rejected step at its repeat point ngspice evaluated it at 0.4 V instead of 0, which was the cause of the stops. The level-shifter outputs carry the logic's input buffers and their wiring as load. The supplies ramp in forty steps, and zero-volt pulses put a breakpoint every 50 ns for 1 us after each CLK rise.
-     - Every loop, start-up and mismatch run of ``signoff run signoff/jewelo.toml``, one corner at a time in doc/failures.md and the whole CI run. Typical and fast finish, and so do the eight mismatch samples in the latest run. At slow the loop and start-up runs still stop while the sense amplifier regenerates, after four recorded attempts, and those rows are listed as open with reasons that start with 'tool:'. Which runs stop changes with every change of the trajectory.
+     - The clock ramps are ten 10 ns steps of ten pulse sources in series, so every step of the ramp is a breakpoint and no time step spans an edge. A PWL with a vertex every 10 ns and repeated with r= was tried first, and after a rejected step at its repeat point ngspice evaluated it at 0.4 V instead of 0, which was the cause of the stops. The level-shifter outputs carry the logic's input buffers and their wiring as load. The supplies ramp in forty steps, and zero-volt pulses with 5 ns and then 25 ns edges put breakpoints through each decision, to 1.2 us after each CLK ramp, in every period.
+     - Every loop, start-up and mismatch run of ``signoff run signoff/jewelo.toml``, one corner at a time in doc/failures.md and the whole CI run. Typical and fast finish, and so do the eight mismatch samples in the latest run. At slow every loop and start-up run finishes but +10 nA, which stops 0.32 us after its supply ramp (run "slow 2026-12-24"), and its rows are listed as open with reasons that start with 'tool:'. Which runs stop changes with every change of the trajectory.
    * - D11
      - With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for the whole circuit, which made every loop run 1.5 times slower.
      - medium

@@ -102,7 +102,7 @@ def line(name, value, form=".4f"):
 
 
 def stand_in_lines(figures, lock, centre):
-    """Stand-ins for the slow whole-circuit rows, whose transistor runs stop. figures maps
+    """Stand-ins for the slow whole-circuit rows, whose +10 nA transistor run stops. figures maps
     each load to run.stand_in's figures; centre is the WE minus RE aimed at, in mV."""
     missing = [load_name(load) for load in LOADS_A + STRETCH_LOADS_A if load not in figures]
     if missing:

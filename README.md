@@ -26,27 +26,27 @@ The loop testbench prints two ripple figures. `ripple_mv` is the limit cycle: RE
 
 ## Results
 
-The datasheet (doc/datasheet.md) has the pins, operating conditions, the results in each view (schematic, extracted layout, model) and the main curves. Every figure below is from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499, except the model rows, the pull-up charge and the slow stand-ins, which are from run "CI 2026-12-23b" on commit e8b719f, after the model took its calibration charges from the gain testbench. The whole-circuit testbenches run the extracted core.
+The datasheet (doc/datasheet.md) has the pins, operating conditions, the results in each view (schematic, extracted layout, model) and the main curves. Every figure below is from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499, except the model rows at typical and fast, which are from run "CI 2026-12-23b" on commit e8b719f, after the model took its calibration charges from the gain testbench. Those runs are of the circuit before the new sources (Gain and the slow stand-in, below). The slow column is of the sources as shipped: its whole-circuit figures and the agreement from run "slow 2026-12-24" and its INL from the model bench alone in run "model slow 2026-12-24" on commit f58a6a6. The pull-up charge is from run "gain 2026-12-24". The whole-circuit testbenches run the extracted core.
 
 | Row | Limit | typ | fast | slow |
 |---|---|---|---|---|
-| WE − mean RE, −5 to +10 nA (extracted) | 200 ± 20 mV | 199.91 to 200.09 mV | 199.94 to 200.09 mV | open (tool); model stand-in 199.83 to 200.10 mV |
-| estimate error, −5 to +10 nA (extracted) | ±5% of span | −0.01 to +0.39% | −1.31 to +0.51% | open (tool); model stand-in −1.15 to +0.25% |
+| WE − mean RE, −5 to +10 nA (extracted) | 200 ± 20 mV | 199.91 to 200.09 mV | 199.94 to 200.09 mV | 199.94 to 200.12 mV at −5 to +5 nA; +10 nA open (tool) |
+| estimate error, −5 to +10 nA (extracted) | ±5% of span | −0.01 to +0.39% | −1.31 to +0.51% | −0.40 to +0.26% at −5 to +5 nA; +10 nA open (tool) |
 | zero-load residual, 8 mismatch samples (extracted) | ±2% of span | −0.53 to +0.04% | | |
 | VDDA power at 0 nA (extracted) | 35 nW | 21.9 nW | | |
-| model against transistors at +5 nA | 3% of span | 0.24% | 0.15% | open (tool) |
-| INL over 100 ms windows (model) | 0.5% of span | 0.024% | 0.029% | open (tool); stand-in bench 0.012% |
-| pull-up charge on cal_cap, mean and 3σ of 30 mismatch samples | ±4.5% | −10.39 to +13.76% (open) | | |
+| model against transistors at +5 nA | 3% of span | 0.24% | 0.15% | 0.40% |
+| INL over 100 ms windows (model) | 0.5% of span | 0.024% | 0.029% | 0.013% |
+| pull-up charge on cal_cap, mean and 3σ of 30 mismatch samples | ±4.5% | −3.27 to +3.69% (mean +0.21%, σ 1.16%) | | |
 | input-referred noise, 100 ms (model, .noise estimate) | 100 pA at fast | | 8.2 pA | |
 | logic testbench, reset test, flow | | 0 mismatched of 148 windows; 0 unknown of 848 bits read; 0 routing violations, worst slack 0.265 ns (slow) and 0.085 ns (fast), both hold | | |
 
-Every slow loop and start-up run stops with "timestep too small" while the sense amplifier decides, and so does the transistor loop inside the model bench. The rows that need them are open in signoff/pending with reasons that start with 'tool:'; Design failures has the attempts and the datasheet the stand-in figures.
+At slow, the loop runs at −15, −5, 0, +5 and +15 nA, the start-up run (lock after 2 cycles) and the agreement bench's transistor loop finished and met their rows in run "slow 2026-12-24", with a band of 0.79 to 0.84 mV. The slow +10 nA run stops in ngspice with "timestep too small" 0.32 us after its supply ramp, before the clock starts, so its re_hold, estimate, stability and ripple_raw rows stay open in signoff/pending with reasons that start with 'tool:'. The datasheet gives the model's stand-in for that load.
 
 ## Loop model
 
 model/jewelo_model is a Python model of the loop that steps once a clock period, on the Randles cell and on cal_cap. Each period starts at a CLK rise, where the comparator decides on a first-order lag of the node it senses (the input stage's output pole), plus its offset and a noise sample. The retimed pulse of that decision starts half a period later and lasts one period, so the first half of each period still carries the previous pulse. A pulse's charge depends on whether it is the first of a run or a later one (the pattern dependence), and on the voltage of out, which moves 40 mV a pulse on cal_cap. The logic is modelled register for register by a Python copy of jewelo_logic (`Sequencer`), so the model calibrates, locks and ends its windows exactly as the RTL does, and the cocotb testbench uses the same copy as its reference.
 
-The model bench (`model` in signoff/jewelo.toml, model/bench.py) runs at each corner. It runs the block testbenches it takes its parameters from through the corner's model header and netlist (benches/sources.sp, gain.sp, cal_switches.sp, input_stage.sp, input_noise.sp and decision_noise.sp), writes them to params.json, and prints the figures below from the model alone. It runs no transistor loop, so it finishes at slow as well, where it also stands in for the whole-circuit rows whose transistor runs stop.
+The model bench (`model` in signoff/jewelo.toml, model/bench.py) runs at each corner. It runs the block testbenches it takes its parameters from through the corner's model header and netlist (benches/sources.sp, gain.sp, cal_switches.sp, input_stage.sp, input_noise.sp and decision_noise.sp), writes them to params.json, and prints the figures below from the model alone. It runs no transistor loop, so it finishes at slow as well, where it also stands in for the slow +10 nA whole-circuit point, whose transistor run stops.
 
 | Figure | What it is |
 |---|---|

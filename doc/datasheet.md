@@ -57,26 +57,26 @@ The corners are typical (tt, 0.5 V, 27 °C), slow (ss, 0.45 V, 0 °C, worst-case
 
 ## Results
 
-Every figure below comes from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499 (`signoff run signoff/jewelo.toml` and `signoff run signoff/core.toml`), unless the table says otherwise. Three views are given. The block testbenches run the schematic blocks. The whole-circuit testbenches run the extracted core (input stage, sources, switches and cal_cap as drawn) with decision_ff, the level shifters and the logic's buffers as hand-written netlists, and the logic in Icarus through d_cosim. The model runs on block parameters that its own bench takes at the same corner.
+Every figure below comes from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499 (`signoff run signoff/jewelo.toml` and `signoff run signoff/core.toml`), unless the table or the next paragraph says otherwise. Three views are given. The block testbenches run the schematic blocks. The whole-circuit testbenches run the extracted core (input stage, sources, switches and cal_cap as drawn) with decision_ff, the level shifters and the logic's buffers as hand-written netlists, and the logic in Icarus through d_cosim. The model runs on block parameters that its own bench takes at the same corner.
 
-The model rows, the slow stand-ins and the pull-up charge (the gain testbench) come from run "CI 2026-12-23b" on commit e8b719f, where the model takes its calibration charges from the gain testbench. In that run a separate `standin` bench printed the stand-ins, which the model bench prints now. The stand-ins are marked in the table. The slow model figures come from the model bench alone, in run "model slow 2026-12-23".
+The model rows at typical and fast come from run "CI 2026-12-23b" on commit e8b719f, where the model takes its calibration charges from the gain testbench. So the whole-circuit and model figures at typical and fast are of the circuit before the new sources (the 16u x 8u PMOS diode and copies and the reference and feed of sixteen rungs). The figures of the sources as shipped are these: the slow whole-circuit figures and the slow agreement, from run "slow 2026-12-24" (the loop runs, the start-up run and the agreement bench at slow on the extracted core); the slow model figures and the two stand-ins, from the model bench alone in run "model slow 2026-12-24" on commit f58a6a6; the unit currents and the pattern dependence, from the sources testbench at each corner in run "sources 2026-12-24b" on the same commit; and the pull-up charge, from run "gain 2026-12-24".
 
 | Figure | Limit | View | typ | fast | slow |
 |---|---|---|---|---|---|
-| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | extracted | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | model stand-in 200.10 / 200.01 / 199.92 / 199.83 mV |
-| estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | extracted | +0.13 / 0.00 / +0.39 / −0.01% | +0.51 / 0.00 / −0.42 / −1.31% | model stand-in −1.15 / −1.03 / −0.77 / +0.25% |
-| estimate error at +5 nA, 16-phase mean | | model | +0.16% | −0.27% | −0.39% |
-| model against transistors at +5 nA | 3% of span | model | 0.24% | 0.15% | no figure (open) |
-| INL, 100 ms windows, −5 to +10 nA | 0.5% of span | model | 0.024% | 0.029% | 0.012% |
-| input-referred noise, 300 windows of 100 ms | 100 pA at fast (40 pA stretch) | model, .noise estimate | 8.0 pA | 8.2 pA | 9.3 pA |
-| pull-up charge on cal_cap, mean and 3σ of 30 mismatch samples | ±4.5% | schematic | −10.39 to +13.76% (open) | | |
+| WE − mean RE, −5 / 0 / +5 / +10 nA | 200 ± 20 mV | extracted | 200.09 / 200.01 / 199.94 / 199.91 mV | 200.09 / 200.01 / 199.94 / 199.96 mV | 200.12 / 200.02 / 199.94 mV / run stopped (model stand-in 199.86 mV) |
+| estimate error, −5 / 0 / +5 / +10 nA | ±5% of span | extracted | +0.13 / 0.00 / +0.39 / −0.01% | +0.51 / 0.00 / −0.42 / −1.31% | +0.26 / 0.00 / −0.40% / run stopped (model stand-in −0.51%) |
+| estimate error at +5 nA, 16-phase mean | | model | +0.16% | −0.27% | 0.00% |
+| model against transistors at +5 nA | 3% of span | model | 0.24% | 0.15% | 0.40% |
+| INL, 100 ms windows, −5 to +10 nA | 0.5% of span | model | 0.024% | 0.029% | 0.013% |
+| input-referred noise, 300 windows of 100 ms | 100 pA at fast (40 pA stretch) | model, .noise estimate | 8.0 pA | 8.2 pA | 9.2 pA |
+| pull-up charge on cal_cap, mean and 3σ of 30 mismatch samples | ±4.5% | schematic | −3.27 to +3.69% (mean +0.21%, σ 1.16%) | | |
 | zero-load residual, 8 mismatch samples | ±2% of span | extracted | −0.53 to +0.04% | | |
 | uncalibrated residual, same samples | printed | extracted | −1.54 to +6.69% | | |
-| limit-cycle band (ripple_mv) | 2 mV | extracted | 0.64 mV | 0.40 to 0.60 mV | model stand-in 0.82 mV |
+| limit-cycle band (ripple_mv) | 2 mV | extracted | 0.64 mV | 0.40 to 0.60 mV | 0.81 / 0.84 / 0.79 mV at −5 / 0 / +5 nA; +10 nA run stopped |
 | VDDA power at 0 nA | 35 nW at typ | extracted | 21.9 nW | 52.5 nW | |
-| lock_cycles after a supply ramp | 16 | extracted | 1 | 1 | model stand-in 9 (cal_cap started at either rail) |
-| unit current, pull-down / pull-up | 20 nA ± 2% | schematic | 19.86 / 19.87 nA | 19.83 / 20.22 nA | 19.90 / 19.70 nA |
-| pattern dependence of the unit charge | 0.3% | schematic | 0.45% | 0.39% | 0.38% |
+| lock_cycles after a supply ramp | 16 | extracted | 1 | 1 | 2 |
+| unit current, pull-down / pull-up | 20 nA ± 2% | schematic | 19.98 / 20.00 nA | 19.74 / 20.01 nA | 20.09 / 19.92 nA |
+| pattern dependence of the unit charge | 0.3% | schematic | 0.21% | 0.27% | 0.16% |
 | input stage gain, pole | 20 dB, 5 kHz | schematic | 25.9 dB, 42.5 kHz | 22.4 dB, 161 kHz | 26.6 dB, 6.5 kHz |
 | input-referred sampled noise of the input stage | | schematic, .noise estimate | 114 uV | 139 uV | 111 uV |
 | decision_ff noise per decision, at its input | | schematic, .noise estimate | 630 uV | 778 uV | 606 uV |
@@ -84,7 +84,7 @@ The model rows, the slow stand-ins and the pull-up charge (the gain testbench) c
 | reset test: unknown bits, bits read | 0, at least 16 | RTL in Icarus | 0 of 848 | | |
 | routing violations, worst slack at slow and fast with 5% derate | 0, ≥ 0 ns | routed logic | 0, 0.265 ns (slow), 0.085 ns (fast) | | |
 
-The slow column has no whole-circuit figure: every slow loop and start-up run stops with "timestep too small" while the sense amplifier decides, because the kit's MOS model has no Newton voltage limiting (Known limits, below). The model bench runs no transistor loop, so it finishes at slow and gives the slow INL, noise and stand-in figures. The agreement bench runs the transistor loop at +5 nA beside the model, so at slow it stops like the other loop runs and the agreement has no slow figure.
+At slow the loop runs at −5, 0 and +5 nA, the start-up run and the agreement bench's transistor loop finish and meet their rows. The slow +10 nA run stops in ngspice with "timestep too small" 0.32 us after its supply ramp, before the clock starts, so the re_hold, estimate, stability and ripple_raw rows stay open (Known limits, below), and the table gives the model's stand-in for that load. The raw RE peak-to-peak of the other slow runs is 0.84 to 0.89 mV against 5 mV.
 
 ## Curves
 
@@ -110,9 +110,8 @@ The drawn core, 129.5 × 124.2 um.
 
 ## Known limits
 
-- The slow corner has no whole-circuit figure, as described above. Its rows (re_hold, estimate, stability, ripple_raw, function, startup and the model's agreement) are open in signoff/pending with reasons that start with 'tool:'. The slow block testbenches pass, and the part of each slow loop run before its stop held WE − RE at 199.95 to 200.20 mV.
-- The pattern dependence of the unit charge is 0.38 to 0.45% against a budget of 0.3%. It bends the model's INL by 0.01 to 0.03% of span.
-- The pull-up unit has a sigma of about 4% over mismatch, and it sets the gain of the estimate. A die two sigma out misses the estimate limit at +10 nA.
+- The slow +10 nA whole-circuit run stops in ngspice with "timestep too small" 0.32 us after its supply ramp ends, before the clock starts (run "slow 2026-12-24"). That stop was not traced. So re_hold, estimate, stability and ripple_raw have no slow +10 nA figure and stay open in signoff/pending with reasons that start with 'tool:'. The slow −5, 0 and +5 nA runs meet those rows (Results).
+- The pull-up charge on cal_cap sets the gain of the estimate. Over 30 mismatch samples at typical it has a mean of +0.21% and a sigma of 1.16%, a figure of 3.69% against the 4.5% budget (run "gain 2026-12-24", schematic).
 - One period of the whole-circuit testbench costs 0.7 to 0.8 core-seconds against a budget of 0.3.
 - A load beyond the unit current never locks. FAULT is set after 4096 periods and windows still run.
 - Resting the cell while the logic calibrates moves RE by about 29 mV at +10 nA (the cocotb testbench's drifted-cell case). The lock rule waits until the loop has found both signs again, and polarizing a fully rested cell takes about 40 ms (0.8 nC at 20 nA).
