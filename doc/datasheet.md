@@ -59,7 +59,7 @@ The corners are typical (tt, 0.5 V, 27 °C), slow (ss, 0.45 V, 0 °C, worst-case
 
 Every figure below comes from run "CI 2026-12-23", the whole of CI on a clean clone of commit 7b89499 (`signoff run signoff/jewelo.toml` and `signoff run signoff/core.toml`), unless the table or the next paragraph says otherwise. Three views are given. The block testbenches run the schematic blocks. The whole-circuit testbenches run the extracted core (input stage, sources, switches and cal_cap as drawn) with decision_ff, the level shifters and the logic's buffers as hand-written netlists, and the logic in Icarus through d_cosim. The model runs on block parameters that its own bench takes at the same corner.
 
-The model rows at typical and fast come from run "CI 2026-12-23b" on commit e8b719f, where the model takes its calibration charges from the gain testbench. So the whole-circuit and model figures at typical and fast are of the circuit before the new sources (the 16u x 8u PMOS diode and copies and the reference and feed of sixteen rungs). The figures of the sources as shipped are these: the slow whole-circuit figures and the slow agreement, from run "slow 2026-12-24" (the loop runs, the start-up run and the agreement bench at slow on the extracted core); the slow model figures and the two stand-ins, from the model bench alone in run "model slow 2026-12-24" on commit f58a6a6; the unit currents and the pattern dependence, from the sources testbench at each corner in run "sources 2026-12-24b" on the same commit; and the pull-up charge, from run "gain 2026-12-24".
+The model rows at typical and fast come from run "CI 2026-12-23b" on commit e8b719f, where the model takes its calibration charges from the gain testbench. So the whole-circuit and model figures at typical and fast are of the circuit before the new sources. The figures of the sources as shipped (the 16u x 8u PMOS diode and copies and the reference and feed of sixteen rungs) are these: the slow whole-circuit figures and the slow agreement, from run "slow 2026-12-24" (the loop runs, the start-up run and the agreement bench at slow on the extracted core); the slow model figures and the two stand-ins, from the model bench alone in run "model slow 2026-12-24" on commit f58a6a6; the unit currents and the pattern dependence, from the sources testbench at each corner in run "sources 2026-12-24b" on the same commit; and the pull-up charge, from run "gain 2026-12-24".
 
 | Figure | Limit | View | typ | fast | slow |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The model rows at typical and fast come from run "CI 2026-12-23b" on commit e8b7
 | reset test: unknown bits, bits read | 0, at least 16 | RTL in Icarus | 0 of 848 | | |
 | routing violations, worst slack at slow and fast with 5% derate | 0, ≥ 0 ns | routed logic | 0, 0.265 ns (slow), 0.085 ns (fast) | | |
 
-At slow the loop runs at −5, 0 and +5 nA, the start-up run and the agreement bench's transistor loop finish and meet their rows. The slow +10 nA run stops in ngspice with "timestep too small" 0.32 us after its supply ramp, before the clock starts, so the re_hold, estimate, stability and ripple_raw rows stay open (Known limits, below), and the table gives the model's stand-in for that load. The raw RE peak-to-peak of the other slow runs is 0.84 to 0.89 mV against 5 mV.
+At slow the loop runs at −5, 0 and +5 nA, the start-up run and the agreement bench's transistor loop finish and meet their rows, and the raw RE peak-to-peak of those loop runs is 0.84 to 0.89 mV against 5 mV. The slow +10 nA run stops (Known limits, below), so the table gives the model's stand-in for that load.
 
 ## Curves
 
